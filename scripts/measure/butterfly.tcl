@@ -28,7 +28,7 @@ proc butterfly::rotate {xs ys file} {
 }
 
 # Seevinck, List and Lohstroh, "Static-noise margin analysis of MOS SRAM cells", IEEE JSSC 1987
-proc butterfly::margin {file} {
+proc butterfly::margin {file vdd} {
   variable root2
   variable noise
 
@@ -43,7 +43,6 @@ proc butterfly::margin {file} {
   if {abs([lindex $sweep 0]) > 1e-3} {
     error "$file: the sweep starts at [lindex $sweep 0] V, not at 0"
   }
-  set vdd [wave::supply ""]
   if {$vdd ne "" && abs([lindex $sweep end] - $vdd) > 1e-3} {
     error "$file: the sweep ends at [lindex $sweep end] V, not at the supply of $vdd V"
   }
@@ -73,7 +72,9 @@ proc butterfly::margin {file} {
 
   # The lobes meet at the metastable point, where the gap turns from
   # positive to negative. When one lobe has collapsed there is no such
-  # point and the diagonal splits the plane instead.
+  # point, and we split at the diagonal instead. The missing lobe then
+  # comes out as minus the closest approach of the curves on its side, so a
+  # collapsed cell always scores zero or below.
   set split 0.0
   set sign 0
   foreach u $grid gap $gaps {
@@ -112,13 +113,14 @@ proc butterfly::margin {file} {
 }
 
 wave::main butterfly {
-  lassign [wave::options $argv {}] options files
+  lassign [wave::options $argv {--vdd}] options files
   if {[llength $files] == 0} {
-    error "usage: butterfly.tcl FILE..."
+    error "usage: butterfly.tcl \[--vdd VOLTS\] FILE..."
   }
+  set vdd [wave::supply [expr {[dict exists $options --vdd] ? [dict get $options --vdd] : ""}]]
   set worst Inf
   foreach file $files {
-    set worst [expr {min($worst, [butterfly::margin $file])}]
+    set worst [expr {min($worst, [butterfly::margin $file $vdd])}]
   }
   list rnm_mv [expr {1e3 * $worst}]
 }

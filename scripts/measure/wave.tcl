@@ -61,10 +61,17 @@ proc wave::options {arguments allowed} {
   return [list $options $rest]
 }
 
-# Reads a file written after set wr_singlescale and set wr_vecnames, and
-# returns a dict from lower-case vector name to its values, scale first.
-# ngspice keeps the case the deck typed (V(EQ) is written as v(EQ)), so the
-# names are folded to match either way.
+# Column name of a node given as q, Q or v(q)
+proc wave::vector {node} {
+  set name [string tolower $node]
+  regexp {^v\((.*)\)$} $name -> name
+  if {![regexp {^[^\s()]+$} $name]} {
+    error "'$node' is not a node name"
+  }
+  return "v($name)"
+}
+
+# Accepts set wr_vecnames output, with set wr_singlescale or in scale and value pairs
 proc wave::read {file} {
   variable number
   if {[catch {open [path $file]} channel]} {
@@ -73,6 +80,8 @@ proc wave::read {file} {
   set text [::read $channel]
   close $channel
 
+  # ngspice keeps the case the deck typed (V(EQ) is written as v(EQ)), so
+  # the names are folded to match either way.
   set lines [split [string trimright $text] \n]
   set names [string tolower [regexp -all -inline {\S+} [lindex $lines 0]]]
   if {[llength $names] < 2} {
@@ -81,13 +90,35 @@ proc wave::read {file} {
   if {[regexp $number [lindex $names 0]]} {
     error "$file: the first line holds numbers, not vector names (set wr_vecnames)"
   }
+  set width [llength $names]
+  set scale [lindex $names 0]
+
+  # Pairs repeat the scale in every even column
+  set paired 0
+  if {$width > 2 && [lindex $names 2] eq $scale} {
+    set paired 1
+    if {$width % 2} {
+      error "$file: $width columns do not make scale and value pairs"
+    }
+    foreach {repeat name} $names {
+      if {$repeat ne $scale} {
+        error "$file: column $repeat stands where the scale $scale should repeat"
+      }
+    }
+  }
+  set kept {}
   foreach name $names {
+    if {$paired && $name eq $scale} {
+      continue
+    }
+    lappend kept $name
+  }
+  foreach name $kept {
     if {[incr seen($name)] > 1} {
-      error "$file: column $name appears twice (set wr_singlescale, and write real vectors only)"
+      error "$file: column $name appears twice (write real vectors only, once each)"
     }
   }
 
-  set width [llength $names]
   set columns [lrepeat $width {}]
   set row 1
   foreach line [lrange $lines 1 end] {
@@ -109,9 +140,17 @@ proc wave::read {file} {
     error "$file: [expr {$row - 1}] data rows, at least 2 are needed"
   }
 
-  set data [dict create]
+  set data [dict create $scale [lindex $columns 0]]
+  set index 0
   foreach name $names values $columns {
-    dict set data $name $values
+    if {$index > 0 && $paired && $name eq $scale} {
+      if {$values ne [dict get $data $scale]} {
+        error "$file: the scale in column [expr {$index + 1}] differs from the first"
+      }
+    } elseif {$index > 0} {
+      dict set data $name $values
+    }
+    incr index
   }
   return $data
 }
@@ -158,7 +197,7 @@ proc wave::at {scale values x} {
 }
 
 # Runs a script body that returns name and value pairs. Nothing reaches
-# stdout unless every figure was found, and any error exits with 1.
+# stdout unless every figure is a finite number, and any error exits with 1.
 proc wave::main {script body} {
   if {[catch {uplevel #0 $body} figures] ni {0 2}} {
     puts stderr "$script: $figures"
@@ -167,6 +206,12 @@ proc wave::main {script body} {
   if {[llength $figures] == 0 || [llength $figures] % 2} {
     puts stderr "$script: no figures"
     exit 1
+  }
+  foreach {name value} $figures {
+    if {![string is double -strict $value] || [catch {expr {abs($value) < Inf}} finite] || !$finite} {
+      puts stderr "$script: $name came out as '$value'"
+      exit 1
+    }
   }
   foreach {name value} $figures {
     puts [format "%s = %.6g" $name $value]
