@@ -1,16 +1,21 @@
 # DOUT sample checker
 namespace eval dout {}
 
+# Tcl takes Inf and NaN as doubles, and Inf would pass as a valid high
+proc dout::finite {text} {
+  expr {[string is double -strict $text] && ![catch {expr {abs($text) < Inf}} below] && $below}
+}
+
 # A sample counts as correct only at a valid level: above 0.8 VDD for a 1 and
 # below 0.2 VDD for a 0. A DOUT stuck near mid-rail is a miss in both cases.
 proc dout::correct {vdd expected volts} {
-  if {![string is double -strict $vdd] || $vdd <= 0} {
+  if {![finite $vdd] || $vdd <= 0} {
     error "dout: supply '$vdd' is not a positive number"
   }
   if {$expected ni {0 1}} {
     error "dout: expected bit '$expected' is not 0 or 1"
   }
-  if {![string is double -strict $volts] || [string match -nocase *nan* $volts]} {
+  if {![finite $volts]} {
     error "dout: sample '$volts' is not a number"
   }
   if {$expected} {

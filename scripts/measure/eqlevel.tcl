@@ -1,0 +1,84 @@
+#!/usr/bin/env tclsh
+# Bitline level at the end of every equalize
+source [file join [file dirname [file normalize [info script]]] wave.tcl]
+
+namespace eval eqlevel {}
+
+# Bitline pairs found by name: bl with blb, bl3 with blb3, x1.bl with x1.blb
+proc eqlevel::pairs {data file} {
+  set pairs {}
+  foreach name [dict keys $data] {
+    if {[regexp {^v\(((?:.*\.)?)bl(b?)([0-9]*)\)$} $name -> prefix bar index]} {
+      set true "v(${prefix}bl$index)"
+      set complement "v(${prefix}blb$index)"
+      if {![dict exists $data $true] || ![dict exists $data $complement]} {
+        error "$file: $name has no partner ($true with $complement)"
+      }
+      if {$bar eq ""} {
+        lappend pairs $true $complement
+      }
+    }
+  }
+  if {![llength $pairs]} {
+    error "$file: no bitline pair such as v(bl) with v(blb) or v(bl0) with v(blb0)"
+  }
+  return $pairs
+}
+
+# Times where the signal falls through half the supply
+proc eqlevel::falls {time values half} {
+  set falls {}
+  set lastTime [lindex $time 0]
+  set last [lindex $values 0]
+  foreach t [lrange $time 1 end] value [lrange $values 1 end] {
+    if {$last > $half && $value <= $half} {
+      lappend falls [expr {$lastTime + ($t - $lastTime) * ($last - $half) / ($last - $value)}]
+    }
+    set lastTime $t
+    set last $value
+  }
+  return $falls
+}
+
+# The level of a pair is the mean of BL and BLB at the instant EQ falls
+# through VDD/2, as a fraction of VDD. We report the level farthest from
+# 0.5 over every fall and every pair, and beside it the largest split
+# between BL and BLB at those instants.
+wave::main eqlevel {
+  lassign [wave::options $argv {--vdd --eq}] options files
+  if {[llength $files] != 1} {
+    error "usage: eqlevel.tcl FILE \[--vdd VOLTS\] \[--eq NODE\]"
+  }
+  set file [lindex $files 0]
+  set vdd [wave::supply [expr {[dict exists $options --vdd] ? [dict get $options --vdd] : ""}]]
+  if {$vdd eq ""} {
+    error "no supply: give --vdd or set SIGNOFF_VDD"
+  }
+  set eq [wave::vector [expr {[dict exists $options --eq] ? [dict get $options --eq] : "eq"}]]
+
+  set data [wave::read $file]
+  set time [wave::column $data time $file]
+  wave::increasing $time "$file: time"
+  set control [wave::column $data $eq $file]
+  set pairs [eqlevel::pairs $data $file]
+
+  set falls [eqlevel::falls $time $control [expr {$vdd / 2.0}]]
+  if {![llength $falls]} {
+    error "$file: $eq never falls through [expr {$vdd / 2.0}] V, so no equalize ends"
+  }
+
+  set worst 0.5
+  set residual 0.0
+  foreach t $falls {
+    foreach {true complement} $pairs {
+      set high [wave::at $time [dict get $data $true] $t]
+      set low [wave::at $time [dict get $data $complement] $t]
+      set level [expr {($high + $low) / 2.0 / $vdd}]
+      if {abs($level - 0.5) > abs($worst - 0.5)} {
+        set worst $level
+      }
+      set residual [expr {max($residual, abs($high - $low))}]
+    }
+  }
+  list eq_level_frac $worst eq_residual_mv [expr {1e3 * $residual}] eq_falls [llength $falls]
+}
