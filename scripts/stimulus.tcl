@@ -1,0 +1,160 @@
+#!/usr/bin/env tclsh
+# Usage: stimulus.tcl ?--reset-cycles N? ?--ops FILE? out.vec out.sched ?OP ...?
+#   OP is "w ADDR DATA", "r ADDR" or "n" (CE low for one access)
+
+set period 2.5
+set access 10.0
+set reset_cycles 2
+set ops_file ""
+
+proc fail {message} {
+    puts stderr "stimulus: $message"
+    exit 1
+}
+
+proc number {text low high what} {
+    if {![string is entier -strict $text] || $text < $low || $text > $high} {
+        fail "$what '$text' is not an integer in $low..$high"
+    }
+    return [expr {$text + 0}]
+}
+
+proc bits {value count} {
+    set result {}
+    for {set bit 0} {$bit < $count} {incr bit} {
+        lappend result [expr {($value >> $bit) & 1}]
+    }
+    return $result
+}
+
+# options
+set positional {}
+for {set i 0} {$i < $argc} {incr i} {
+    set word [lindex $argv $i]
+    switch -- $word {
+        --reset-cycles {
+            set reset_cycles [number [lindex $argv [incr i]] 1 1000 "reset cycle count"]
+        }
+        --ops {
+            set ops_file [lindex $argv [incr i]]
+            if {$ops_file eq ""} { fail "--ops needs a file" }
+        }
+        default {
+            lappend positional $word
+        }
+    }
+}
+if {[llength $positional] < 2} {
+    puts stderr "usage: stimulus.tcl ?--reset-cycles N? ?--ops FILE? out.vec out.sched ?OP ...?"
+    exit 2
+}
+set positional [lassign $positional vec_file sched_file]
+
+# operations
+set words {}
+if {$ops_file ne ""} {
+    if {[catch {open $ops_file} channel]} { fail $channel }
+    foreach line [split [read $channel] \n] {
+        regsub {#.*$} $line {} line
+        lappend words {*}$line
+    }
+    close $channel
+}
+foreach word $positional {
+    lappend words {*}$word
+}
+
+set accesses {}
+while {[llength $words] > 0} {
+    set words [lassign $words op]
+    switch -- $op {
+        w {
+            if {[llength $words] < 2} { fail "write needs an address and data" }
+            set words [lassign $words address data]
+            lappend accesses [list w [number $address 0 63 address] [number $data 0 15 data]]
+        }
+        r {
+            if {[llength $words] < 1} { fail "read needs an address" }
+            set words [lassign $words address]
+            lappend accesses [list r [number $address 0 63 address] -]
+        }
+        n {
+            lappend accesses [list n - -]
+        }
+        default {
+            fail "unknown operation '$op'"
+        }
+    }
+}
+if {[llength $accesses] == 0} {
+    fail "no accesses given"
+}
+
+# Timeline
+# The count parks in P2 during reset, so the first CLK4 edge after RST_N rises
+# opens P3 and the second is the P0 edge of access 0. RST_N rises in the middle
+# of a CLK4 low phase, and the command for access i changes in the middle of P1
+# of access i-1, which keeps both well away from any rising edge.
+set release [expr {$reset_cycles * $access}]
+set reset_rise [expr {$release - $period / 4}]
+set first_edge [expr {$release + $period}]
+
+set events [dict create]
+proc event {time column value} {
+    global events
+    dict set events [format %.4f $time] $column $value
+}
+
+set count [llength $accesses]
+set end [expr {$first_edge + ($count + 1) * $access}]
+event 0 clock 0
+for {set edge 1} {$edge * $period < $end} {incr edge} {
+    event [expr {$edge * $period}] clock 1
+    event [expr {$edge * $period + $period / 2}] clock 0
+}
+event 0 reset 0
+event $reset_rise reset 1
+event 0 command {0 0 0 0}
+
+set schedule {}
+set index 0
+foreach item [concat $accesses {{n - -}}] {
+    lassign $item op address data
+    set edge [expr {$first_edge + $index * $access}]
+    switch -- $op {
+        w { set command [list 1 1 $address $data] }
+        r { set command [list 1 0 $address 0] }
+        n { set command [list 0 0 0 0] }
+    }
+    event [expr {$edge - $access + 1.5 * $period}] command $command
+    if {$index < $count} {
+        lappend schedule [format "%d %.3f %s %s %s" $index $edge $op $address $data]
+    }
+    incr index
+}
+
+# vector file
+set state [dict create clock 0 reset 0 command {0 0 0 0}]
+set lines {}
+foreach time [lsort -real [dict keys $events]] {
+    set state [dict merge $state [dict get $events $time]]
+    lassign [dict get $state command] enable write address data
+    set row [list [dict get $state clock] [dict get $state reset] $enable $write]
+    lappend row {*}[bits $address 6] {*}[bits $data 4]
+    lappend lines "[format %.4fn $time] [join $row "s "]s"
+}
+
+if {[catch {
+    set channel [open $vec_file w]
+    puts $channel "* time CLK4 RST_N CE WE A0 A1 A2 A3 A4 A5 DIN0 DIN1 DIN2 DIN3"
+    puts $channel [join $lines \n]
+    close $channel
+
+    set channel [open $sched_file w]
+    puts $channel "# clock_ns $period reset_release_ns $reset_rise end_ns [format %.3f $end]"
+    puts $channel "# index edge_ns op address data"
+    puts $channel [join $schedule \n]
+    close $channel
+} message]} {
+    fail $message
+}
