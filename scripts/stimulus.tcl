@@ -12,11 +12,19 @@ proc fail {message} {
     exit 1
 }
 
+# Decimal or 0x hex. Tcl would read a leading zero as octal, so scan does it.
 proc number {text low high what} {
-    if {![string is entier -strict $text] || $text < $low || $text > $high} {
+    if {[regexp {^0[xX]([0-9a-fA-F]+)$} $text -> digits]} {
+        scan $digits %x value
+    } elseif {[regexp {^[0-9]+$} $text]} {
+        scan $text %d value
+    } else {
+        set value -1
+    }
+    if {$value < $low || $value > $high} {
         fail "$what '$text' is not an integer in $low..$high"
     }
-    return [expr {$text + 0}]
+    return $value
 }
 
 proc bits {value count} {
@@ -56,12 +64,12 @@ if {$ops_file ne ""} {
     if {[catch {open $ops_file} channel]} { fail $channel }
     foreach line [split [read $channel] \n] {
         regsub {#.*$} $line {} line
-        lappend words {*}$line
+        lappend words {*}[regexp -all -inline {\S+} $line]
     }
     close $channel
 }
 foreach word $positional {
-    lappend words {*}$word
+    lappend words {*}[regexp -all -inline {\S+} $word]
 }
 
 set accesses {}
@@ -90,7 +98,7 @@ if {[llength $accesses] == 0} {
     fail "no accesses given"
 }
 
-# Timeline
+# timeline
 # The count parks in P2 during reset, so the first CLK4 edge after RST_N rises
 # opens P3 and the second is the P0 edge of access 0. RST_N rises in the middle
 # of a CLK4 low phase, and the command for access i changes in the middle of P1
@@ -116,6 +124,7 @@ event 0 reset 0
 event $reset_rise reset 1
 event 0 command {0 0 0 0}
 
+# An idle access follows the last one, so the last access runs to its P3 edge.
 set schedule {}
 set index 0
 foreach item [concat $accesses {{n - -}}] {
