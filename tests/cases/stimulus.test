@@ -5,7 +5,7 @@ set script [file normalize [file join [file dirname [info script]] .. .. scripts
 set workdir [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] stimulus-[pid]]
 file mkdir $workdir
 
-proc stimulus_ops {args} {
+proc stimulus {args} {
     global script workdir
     exec tclsh $script [file join $workdir seq.vec] [file join $workdir seq.sched] {*}$args
 }
@@ -34,27 +34,27 @@ proc row {time} {
 }
 
 test stimulus-1 {access edges follow the reset by one CLK4 period} -body {
-    stimulus_ops w 5 0xA r 5 n r 63
+    stimulus w 5 0xA r 5 n r 63
     schedule
 } -result {{0 22.500 w 5 10} {1 32.500 r 5 -} {2 42.500 n - -} {3 52.500 r 63 -}}
 
 test stimulus-2 {RST_N rises in the CLK4 low phase before the P3 edge} -body {
-    stimulus_ops r 0
+    stimulus r 0
     list [lrange [row 18.75] 0 1] [lrange [row 19.375] 0 1] [lrange [row 20] 0 1]
 } -result {{0s 0s} {0s 1s} {1s 1s}}
 
 test stimulus-3 {a command is applied in P1 of the access before, LSB first} -body {
-    stimulus_ops w 37 10 r 22
+    stimulus w 37 10 r 22
     list [row 16.25] [lrange [row 26.25] 2 end]
 } -result {{0s 0s 1s 1s 1s 0s 1s 0s 0s 1s 0s 1s 0s 1s} {1s 0s 0s 1s 1s 0s 1s 0s 0s 0s 0s 0s}}
 
 test stimulus-4 {CE is low for an idle access and after the last one} -body {
-    stimulus_ops r 1 n
+    stimulus r 1 n
     list [lrange [row 26.25] 2 3] [lrange [row 36.25] 2 3]
 } -result {{0s 0s} {0s 0s}}
 
 test stimulus-5 {more reset cycles move every access} -body {
-    stimulus_ops --reset-cycles 3 r 7
+    stimulus --reset-cycles 3 r 7
     schedule
 } -result {{0 32.500 r 7 -}}
 
@@ -62,37 +62,37 @@ test stimulus-6 {operations come from a file with comments} -body {
     set channel [open [file join $workdir seq.ops] w]
     puts $channel "# fill\nw 1 1\nw 2 2  # second\nr 1"
     close $channel
-    stimulus_ops --ops [file join $workdir seq.ops] r 2
+    stimulus --ops [file join $workdir seq.ops] r 2
     schedule
 } -result {{0 22.500 w 1 1} {1 32.500 w 2 2} {2 42.500 r 1 -} {3 52.500 r 2 -}}
 
 test stimulus-7 {a leading zero is decimal} -body {
-    stimulus_ops r 010
+    stimulus r 010
     schedule
 } -result {{0 22.500 r 10 -}}
 
 test stimulus-8 {an address beyond the array is an error} -body {
-    stimulus_ops r 64
+    stimulus r 64
 } -returnCodes error -match glob -result {*address '64'*}
 
 test stimulus-9 {data wider than four bits is an error} -body {
-    stimulus_ops w 0 16
+    stimulus w 0 16
 } -returnCodes error -match glob -result {*data '16'*}
 
 test stimulus-10 {an unknown operation is an error} -body {
-    stimulus_ops x 1
+    stimulus x 1
 } -returnCodes error -match glob -result {*unknown operation 'x'*}
 
 test stimulus-11 {a write without data is an error} -body {
-    stimulus_ops w 3
+    stimulus w 3
 } -returnCodes error -match glob -result {*address and data*}
 
 test stimulus-12 {no accesses is an error} -body {
-    stimulus_ops
+    stimulus
 } -returnCodes error -match glob -result {*no accesses*}
 
 test stimulus-13 {a missing operations file is an error} -body {
-    stimulus_ops --ops [file join $workdir none.ops] r 1
+    stimulus --ops [file join $workdir none.ops] r 1
 } -returnCodes error -match glob -result {*none.ops*}
 
 file delete -force $workdir
