@@ -1,0 +1,73 @@
+* KERSA power: reads and writes alternating, sequencer as kit cells
+.param vdd=1.2
+
+.include $ROOT/build/synth/kersa_seq.spice
+.include $ROOT/spice/kersa_ctrl.sp
+.include $ROOT/spice/kersa_rowdec.sp
+.include $ROOT/spice/kersa_slice.sp
+.include $ROOT/spice/kersa_array.sp
+.include $ROOT/spice/kersa_macro.sp
+.options trtol=1
+
+* supplies and reference
+* The macro, the sequencer and its buffers share vdd. The output loads have
+* their own supply, because they belong to the user.
+vdd vdd 0 {vdd}
+vload vload 0 {vdd}
+vhalf half 0 {vdd/2}
+vref_meter half refin 0
+rref refin vref 5k
+
+* stimulus
+astim [clk4_d rst_n_d ce_d we_d a0_d a1_d a2_d a3_d a4_d a5_d din0_d din1_d din2_d din3_d] stim
+.model stim d_source input_file="$ROOT/build/stim/power.vec"
+abridge [clk4_d rst_n_d ce_d we_d a0_d a1_d a2_d a3_d a4_d a5_d din0_d din1_d din2_d din3_d]
++ [clk4 rst_n ce we a0 a1 a2 a3 a4 a5 din0 din1 din2 din3] bridge
+.model bridge dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
+
+* sequencer and its output buffers
+Xseq clk4 rst_n ce we a0 a1 a2 a3 a4 a5 din0 din1 din2 din3
++ eq wlen se saen ole wen cyc ra0 ra1 ra2 ra3 ca0 ca1 d0 d1 d2 d3 vdd 0 kersa_seq
+Xbeq eqi eq vdd 0 sg13g2_buf_2
+Xbwlen wleni wlen vdd 0 sg13g2_buf_2
+Xbse sei se vdd 0 sg13g2_buf_2
+Xbsaen saeni saen vdd 0 sg13g2_buf_2
+Xbole olei ole vdd 0 sg13g2_buf_2
+Xbwen weni wen vdd 0 sg13g2_buf_2
+Xbra0 rai0 ra0 vdd 0 sg13g2_buf_2
+Xbra1 rai1 ra1 vdd 0 sg13g2_buf_2
+Xbra2 rai2 ra2 vdd 0 sg13g2_buf_2
+Xbra3 rai3 ra3 vdd 0 sg13g2_buf_2
+Xbca0 cai0 ca0 vdd 0 sg13g2_buf_2
+Xbca1 cai1 ca1 vdd 0 sg13g2_buf_2
+Xbd0 di0 d0 vdd 0 sg13g2_buf_2
+Xbd1 di1 d1 vdd 0 sg13g2_buf_2
+Xbd2 di2 d2 vdd 0 sg13g2_buf_2
+Xbd3 di3 d3 vdd 0 sg13g2_buf_2
+
+* macro
+Xmacro eqi wleni sei saeni olei weni rai0 rai1 rai2 rai3 cai0 cai1 di0 di1 di2 di3
++ dout0 dout1 dout2 dout3 vref vdd 0 kersa_macro
+.include $ROOT/spice/kersa_array_checkerboard.ic
+
+* output loads
+Xflop0 q0 qn0 0 dout0 vload vload 0 sg13g2_dfrbp_1
+Xflop1 q1 qn1 0 dout1 vload vload 0 sg13g2_dfrbp_1
+Xflop2 q2 qn2 0 dout2 vload vload 0 sg13g2_dfrbp_1
+Xflop3 q3 qn3 0 dout3 vload vload 0 sg13g2_dfrbp_1
+cdout0 dout0 0 10f
+cdout1 dout1 0 10f
+cdout2 dout2 0 10f
+cdout3 dout3 0 10f
+
+* The eight accesses run from 12.5 to 92.5 ns.
+.control
+save vdd#branch vref_meter#branch dout0
+tran 100p 92.5n
+meas tran idd_avg avg vdd#branch from=12.5n to=92.5n
+meas tran iref_avg avg vref_meter#branch from=12.5n to=92.5n
+let idd_avg_ua = -1e6 * idd_avg
+let iref_avg_ua = 1e6 * abs(iref_avg)
+print idd_avg_ua iref_avg_ua
+.endc
+.end
