@@ -3,6 +3,9 @@
 
 .subckt kersa_harness VDD VSS EQI WLEN SEI SAENI OLEI WENI RA0 RA1 RA2 RA3 CA0 CA1 D0 D1 D2 D3
 + supply=1.2 vectors="kersa.vec" image="kersa_seq.vvp"
+* The vector file and the Icarus image are opened from the working folder. A
+* missing one only draws a warning and leaves every output low, so benches must
+* check that the outputs move.
 
 * stimulus
 astimulus [clk4 rst_n ce we a0 a1 a2 a3 a4 a5 din0 din1 din2 din3] stimulus
