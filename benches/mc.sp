@@ -209,7 +209,7 @@ elatch latch 0 xslice.sp xslice.sn 1
 .ic v(xr1c14.q)={vdd} v(xr1c14.qb)=0 v(xr1c15.q)=0 v(xr1c15.qb)={vdd}
 
 .control
-save split latch q qb dout se
+save split latch q qb dout se eq bl0 blb0
 set wr_singlescale
 set wr_vecnames
 
@@ -244,6 +244,10 @@ let low = 0.2 * vdd
 let high = 0.8 * vdd
 meas tran split_zero find v(split) when v(se)=$&mid fall=1 from=32.5n
 meas tran split_one find v(split) when v(se)=$&mid fall=1 from=82.5n
+meas tran bl_zero find v(bl0,blb0) when v(eq)=$&mid fall=1 from=32.5n
+meas tran bl_one find v(bl0,blb0) when v(eq)=$&mid fall=1 from=82.5n
+meas tran dl_zero find v(split) when v(eq)=$&mid fall=1 from=32.5n
+meas tran dl_one find v(split) when v(eq)=$&mid fall=1 from=82.5n
 let ta_zero = 42.5n
 let ta_one = 92.5n
 meas tran ta_zero when v(dout)=$&low fall=1 from=32.5n
@@ -260,7 +264,12 @@ let t_zero = ta_zero - 32.5n
 let t_one = ta_one - 82.5n
 let t_access_ns = 1e9 * (t_zero * (t_zero >= t_one) + t_one * (t_one > t_zero))
 let read_correct = (dout_zero < low) * (dout_one > high)
-print split_mv split_one_mv offset_mv margin_mv margin_one_mv t_access_ns read_correct
+let residual = abs(bl_zero)
+let residual = residual + (abs(bl_one) - residual) * (abs(bl_one) > residual)
+let residual = residual + (abs(dl_zero) - residual) * (abs(dl_zero) > residual)
+let residual = residual + (abs(dl_one) - residual) * (abs(dl_one) > residual)
+let eq_residual_mv = 1000 * residual
+print split_mv split_one_mv offset_mv margin_mv margin_one_mv t_access_ns read_correct eq_residual_mv
 
 * write of 1 into row 0 at 42.5 ns, for the flip script
 linearize q qb
