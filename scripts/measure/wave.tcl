@@ -193,7 +193,7 @@ proc wave::at {scale values x} {
   set x1 [lindex $scale $high]
   set y0 [lindex $values $low]
   set y1 [lindex $values $high]
-  return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+  return [expr {$y0 + ($y1 - $y0) * double($x - $x0) / ($x1 - $x0)}]
 }
 
 # Runs a script body that returns name and value pairs. Nothing reaches
