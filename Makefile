@@ -35,7 +35,6 @@ unit: all
 
 test: unit
 	signoff run signoff/kersa.toml
-	@echo "== signoff/pending"; cat signoff/pending
 
 # checkerboard on the whole macro at typical, with a plot of DOUT
 MARCH_TT := $(BUILD)/signoff/kersa.sim.march/spec/march/tt
