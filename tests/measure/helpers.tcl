@@ -84,7 +84,11 @@ proc measure::wave {name names rows} {
   append text \n
   foreach row $rows {
     foreach value $row {
-      append text [format " %.10e " $value]
+      # Anything but a number goes in as it is, for the garbled cases
+      if {[catch {format " %.10e " $value} field]} {
+        set field " $value "
+      }
+      append text $field
     }
     append text \n
   }
