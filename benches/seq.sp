@@ -64,7 +64,7 @@ let delays[2] = delay_wlen_rise
 let delays[3] = delay_wlen_fall
 let delays[4] = delay_sei_rise
 let delays[5] = delay_sei_fall
-let failed = failed + length(delays) * mean((delays lt 450p) + (delays gt 550p))
+let failed = failed + length(delays) * mean((delays lt 520p) + (delays gt 650p))
 
 * reset and CE low
 * EQ only comes up with the first CLK4 edge, because d_cosim passes on no

@@ -14,13 +14,14 @@ astimulus [clk4 rst_n ce we a0 a1 a2 a3 a4 a5 din0 din1 din2 din3] stimulus
 * sequencer
 * Digital nets carry a _logic suffix because the bare names are ports here.
 * d_cosim takes every bus MSB first, so A and DIN are listed in reverse and the
-* ports follow the module's own order. The output delay is set so that a CLK4
-* edge reaches the buffered outputs 0.5 ns later at tt, 1.2 V, 20 fF.
+* ports follow the module's own order. The output delay puts the bridge
+* outputs at half swing 0.5 ns after the CLK4 edge at every corner, the slow
+* clock-to-output of sg13g2_dfrbp_1 rounded up, and buf_2 adds its own delay.
 asequencer [clk4 rst_n ce we a5 a4 a3 a2 a1 a0 din3 din2 din1 din0]
 + [eq_logic wlen_logic se_logic saen_logic ole_logic wen_logic cyc_logic
 + ra3_logic ra2_logic ra1_logic ra0_logic ca1_logic ca0_logic
 + d3_logic d2_logic d1_logic d0_logic] sequencer
-.model sequencer d_cosim simulation="ivlng" sim_args=[{image}] delay=0.39n
+.model sequencer d_cosim simulation="ivlng" sim_args=[{image}] delay=0.475n
 
 * bridges
 abridge [eq_logic wlen_logic se_logic saen_logic ole_logic wen_logic
