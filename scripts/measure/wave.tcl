@@ -80,10 +80,14 @@ proc wave::read {file} {
   set text [::read $channel]
   close $channel
 
-  # ngspice keeps the case the deck typed (V(EQ) is written as v(EQ)), so
-  # the names are folded to match either way.
+  # ngspice keeps the case and the quotes the deck typed. A bare v(eq) is
+  # a syntax error in ngspice, so decks write V(EQ) or "v(eq)", and the
+  # names are folded here to match either way.
   set lines [split [string trimright $text] \n]
-  set names [string tolower [regexp -all -inline {\S+} [lindex $lines 0]]]
+  set names {}
+  foreach name [regexp -all -inline {\S+} [lindex $lines 0]] {
+    lappend names [string tolower [string trim $name \"]]
+  }
   if {[llength $names] < 2} {
     error "$file: no header line with a scale and at least one vector"
   }

@@ -31,6 +31,11 @@ test wave-3 {column names are found in either case} -body {
 } -result 63
 
 # Written here
+test wave-24 {quoted and capital names as ngspice writes them} -body {
+  set file [rawFile quoted.dat " time \"v(eq)\" V(BL)\n 0 1 2\n 1 3 4\n"]
+  dict keys [wave::read $file]
+} -result {time v(eq) v(bl)}
+
 test wave-4 {values come back in their columns} -body {
   set file [measure::wave four.dat {time v(a) v(b)} {{0 1 -2} {1e-9 3 4.5e-3}}]
   wave::read $file
