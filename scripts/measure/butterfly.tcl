@@ -43,7 +43,7 @@ proc butterfly::margin {file vdd} {
   if {abs([lindex $sweep 0]) > 1e-3} {
     error "$file: the sweep starts at [lindex $sweep 0] V, not at 0"
   }
-  if {$vdd ne "" && abs([lindex $sweep end] - $vdd) > 1e-3} {
+  if {abs([lindex $sweep end] - $vdd) > 1e-3} {
     error "$file: the sweep ends at [lindex $sweep end] V, not at the supply of $vdd V"
   }
 
@@ -118,6 +118,9 @@ wave::main butterfly {
     error "usage: butterfly.tcl \[--vdd VOLTS\] FILE..."
   }
   set vdd [wave::supply [expr {[dict exists $options --vdd] ? [dict get $options --vdd] : ""}]]
+  if {$vdd eq ""} {
+    error "no supply: give --vdd or set SIGNOFF_VDD"
+  }
   set worst Inf
   foreach file $files {
     set worst [expr {min($worst, [butterfly::margin $file $vdd])}]
