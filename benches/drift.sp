@@ -16,20 +16,20 @@ Xreservoir vref 0 cap_cmim w=40u l=40u
 * sequencer, control and decode
 Xseq vdd 0 eqi wlen sei saeni olei weni ra0 ra1 ra2 ra3 ca0 ca1 d0 d1 d2 d3 kersa_harness
 + supply={vdd} vectors="$ROOT/build/stim/drift.vec" image="$ROOT/build/cosim/kersa_seq.vvp"
-Xctrl eqi sei saeni olei weni ca0 ca1 eq eqb se seb le leb rst rstb ole oleb wen wenb
+Xctrl eqi sei saeni olei weni ca0 ca1 equ eqb se seb le leb rst rstb ole oleb wen wenb
 + cs0 cs1 cs2 cs3 csb0 csb1 csb2 csb3 vdd 0 kersa_ctrl
 Xrowdec ra0 ra1 ra2 ra3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + vdd 0 kersa_rowdec
 
 * four slices
 
-Xslice0 bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 vref eq eqb cs0 cs1 cs2 cs3 csb0 csb1 csb2 csb3
+Xslice0 bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 vref equ eqb cs0 cs1 cs2 cs3 csb0 csb1 csb2 csb3
 + se seb le leb rst rstb ole oleb wen wenb d0 dout0 vdd 0 kersa_slice
-Xslice1 bl4 bl5 bl6 bl7 blb4 blb5 blb6 blb7 vref eq eqb cs0 cs1 cs2 cs3 csb0 csb1 csb2 csb3
+Xslice1 bl4 bl5 bl6 bl7 blb4 blb5 blb6 blb7 vref equ eqb cs0 cs1 cs2 cs3 csb0 csb1 csb2 csb3
 + se seb le leb rst rstb ole oleb wen wenb d1 dout1 vdd 0 kersa_slice
-Xslice2 bl8 bl9 bl10 bl11 blb8 blb9 blb10 blb11 vref eq eqb cs0 cs1 cs2 cs3 csb0 csb1 csb2 csb3
+Xslice2 bl8 bl9 bl10 bl11 blb8 blb9 blb10 blb11 vref equ eqb cs0 cs1 cs2 cs3 csb0 csb1 csb2 csb3
 + se seb le leb rst rstb ole oleb wen wenb d2 dout2 vdd 0 kersa_slice
-Xslice3 bl12 bl13 bl14 bl15 blb12 blb13 blb14 blb15 vref eq eqb cs0 cs1 cs2 cs3 csb0 csb1 csb2 csb3
+Xslice3 bl12 bl13 bl14 bl15 blb12 blb13 blb14 blb15 vref equ eqb cs0 cs1 cs2 cs3 csb0 csb1 csb2 csb3
 + se seb le leb rst rstb ole oleb wen wenb d3 dout3 vdd 0 kersa_slice
 
 * output loads
@@ -139,11 +139,11 @@ cwl15 wl15 0 25f
 .ic v(xr13c0.q)={vdd} v(xr13c0.qb)=0 v(xr14c0.q)=0 v(xr14c0.qb)={vdd} v(xr15c0.q)={vdd} v(xr15c0.qb)=0
 
 .control
-save eq bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15
+save equ bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15
 set wr_singlescale
 set wr_vecnames
 tran 100p 1022n
-wrdata drift.dat v(eq) v(bl0) v(blb0) v(bl1) v(blb1) v(bl2) v(blb2) v(bl3) v(blb3) v(bl4) v(blb4) v(bl5) v(blb5) v(bl6) v(blb6) v(bl7) v(blb7) v(bl8) v(blb8) v(bl9) v(blb9) v(bl10) v(blb10) v(bl11) v(blb11) v(bl12) v(blb12) v(bl13) v(blb13) v(bl14) v(blb14) v(bl15) v(blb15)
+wrdata drift.dat v(equ) v(bl0) v(blb0) v(bl1) v(blb1) v(bl2) v(blb2) v(bl3) v(blb3) v(bl4) v(blb4) v(bl5) v(blb5) v(bl6) v(blb6) v(bl7) v(blb7) v(bl8) v(blb8) v(bl9) v(blb9) v(bl10) v(blb10) v(bl11) v(blb11) v(bl12) v(blb12) v(bl13) v(blb13) v(bl14) v(blb14) v(bl15) v(blb15)
 let timepoints = length(time)
 print timepoints
 .endc

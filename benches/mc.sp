@@ -19,14 +19,14 @@ cref vref 0 2.4p
 * sequencer, its buffers and the decode
 Xseq vdd 0 eqi wlen sei saeni olei weni ra0 ra1 ra2 ra3 ca0 ca1 d0 d1 d2 d3 kersa_harness
 + supply={vdd} vectors="$ROOT/build/stim/mc.vec" image="$ROOT/build/cosim/kersa_seq.vvp"
-Xctrl eqi sei saeni olei weni ca0 ca1 eq eqb se seb le leb rst rstb ole oleb wen wenb
+Xctrl eqi sei saeni olei weni ca0 ca1 equ eqb se seb le leb rst rstb ole oleb wen wenb
 + cs0 cs1 cs2 cs3 csb0 csb1 csb2 csb3 vdd 0 kersa_ctrl
 Xrowdec ra0 ra1 ra2 ra3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + vdd 0 kersa_rowdec
 
 * control load of the three slices left out
 * Gate area times about 15 fF/um2 for each slice, plus 20 fF of wire.
-ceq eq 0 300f
+ceq equ 0 300f
 ceqb eqb 0 200f
 cse se 0 30f
 cseb seb 0 60f
@@ -48,7 +48,7 @@ ccsb2 csb2 0 60f
 ccsb3 csb3 0 60f
 
 * slice under test
-Xslice bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 vref eq eqb cs0 cs1 cs2 cs3 csb0 csb1 csb2 csb3
+Xslice bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 vref equ eqb cs0 cs1 cs2 cs3 csb0 csb1 csb2 csb3
 + se seb le leb rst rstb ole oleb wen wenb d0 dout vdd 0 kersa_slice
 
 * output load: a flip-flop D input and wire
@@ -106,18 +106,18 @@ Xr1c14 blx14 blbx14 wl1 vdd 0 kersa_cell
 Xr1c15 blx15 blbx15 wl1 vdd 0 kersa_cell
 
 * equalizers of the columns outside the slice
-Xeq4 blx4 blbx4 eq eqb vref vdd 0 kersa_eq
-Xeq5 blx5 blbx5 eq eqb vref vdd 0 kersa_eq
-Xeq6 blx6 blbx6 eq eqb vref vdd 0 kersa_eq
-Xeq7 blx7 blbx7 eq eqb vref vdd 0 kersa_eq
-Xeq8 blx8 blbx8 eq eqb vref vdd 0 kersa_eq
-Xeq9 blx9 blbx9 eq eqb vref vdd 0 kersa_eq
-Xeq10 blx10 blbx10 eq eqb vref vdd 0 kersa_eq
-Xeq11 blx11 blbx11 eq eqb vref vdd 0 kersa_eq
-Xeq12 blx12 blbx12 eq eqb vref vdd 0 kersa_eq
-Xeq13 blx13 blbx13 eq eqb vref vdd 0 kersa_eq
-Xeq14 blx14 blbx14 eq eqb vref vdd 0 kersa_eq
-Xeq15 blx15 blbx15 eq eqb vref vdd 0 kersa_eq
+Xeq4 blx4 blbx4 equ eqb vref vdd 0 kersa_eq
+Xeq5 blx5 blbx5 equ eqb vref vdd 0 kersa_eq
+Xeq6 blx6 blbx6 equ eqb vref vdd 0 kersa_eq
+Xeq7 blx7 blbx7 equ eqb vref vdd 0 kersa_eq
+Xeq8 blx8 blbx8 equ eqb vref vdd 0 kersa_eq
+Xeq9 blx9 blbx9 equ eqb vref vdd 0 kersa_eq
+Xeq10 blx10 blbx10 equ eqb vref vdd 0 kersa_eq
+Xeq11 blx11 blbx11 equ eqb vref vdd 0 kersa_eq
+Xeq12 blx12 blbx12 equ eqb vref vdd 0 kersa_eq
+Xeq13 blx13 blbx13 equ eqb vref vdd 0 kersa_eq
+Xeq14 blx14 blbx14 equ eqb vref vdd 0 kersa_eq
+Xeq15 blx15 blbx15 equ eqb vref vdd 0 kersa_eq
 
 * wire estimates
 * Bitlines carry 6 fF of wire, and where cells are left out, their access
@@ -184,8 +184,8 @@ sforcen forcen xslice.dlb search 0 force
 .model force sw vt=0.5 vh=0 ron=10 roff=1e12
 
 * probes
-eq q 0 xr0c0.q 0 1
-eqbar qb 0 xr0c0.qb 0 1
+eprobeq q 0 xr0c0.q 0 1
+eprobeqb qb 0 xr0c0.qb 0 1
 esplit split 0 xslice.dl xslice.dlb 1
 elatch latch 0 xslice.sp xslice.sn 1
 
@@ -209,7 +209,7 @@ elatch latch 0 xslice.sp xslice.sn 1
 .ic v(xr1c14.q)={vdd} v(xr1c14.qb)=0 v(xr1c15.q)=0 v(xr1c15.qb)={vdd}
 
 .control
-save split latch q qb dout se eq bl0 blb0
+save split latch q qb dout se equ bl0 blb0
 set wr_singlescale
 set wr_vecnames
 
@@ -244,10 +244,10 @@ let low = 0.2 * vdd
 let high = 0.8 * vdd
 meas tran split_zero find v(split) when v(se)=$&mid fall=1 from=32.5n
 meas tran split_one find v(split) when v(se)=$&mid fall=1 from=82.5n
-meas tran bl_zero find v(bl0,blb0) when v(eq)=$&mid fall=1 from=32.5n
-meas tran bl_one find v(bl0,blb0) when v(eq)=$&mid fall=1 from=82.5n
-meas tran dl_zero find v(split) when v(eq)=$&mid fall=1 from=32.5n
-meas tran dl_one find v(split) when v(eq)=$&mid fall=1 from=82.5n
+meas tran bl_zero find v(bl0,blb0) when v(equ)=$&mid fall=1 from=32.5n
+meas tran bl_one find v(bl0,blb0) when v(equ)=$&mid fall=1 from=82.5n
+meas tran dl_zero find v(split) when v(equ)=$&mid fall=1 from=32.5n
+meas tran dl_one find v(split) when v(equ)=$&mid fall=1 from=82.5n
 let ta_zero = 42.5n
 let ta_one = 92.5n
 meas tran ta_zero when v(dout)=$&low fall=1 from=32.5n
