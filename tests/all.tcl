@@ -1,16 +1,16 @@
 #!/usr/bin/env tclsh
-# Runs every measurement test file and totals the results
+# Runs every test file under tests and totals the results
 
 # Each file runs in its own tclsh so that a crash or an exit in one of them
 # shows up as a failure here instead of ending the whole run. A file that
 # never prints its tcltest summary counts as one failure.
 set folder [file dirname [file normalize [info script]]]
-set files [lsort [glob -nocomplain -directory $folder *.test]]
+set files [lsort [glob -nocomplain -directory $folder */*.test]]
 
 set passed 0
 set failed 0
 foreach file $files {
-  set name [file tail $file]
+  set name [file join [file tail [file dirname $file]] [file tail $file]]
   set status [catch {exec [info nameofexecutable] $file 2>@1} output options]
   if {$status && [lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
     puts "$name: cannot run: $output"
@@ -44,5 +44,5 @@ foreach file $files {
   incr failed $bad
 }
 
-puts "measure: $passed passed, $failed failed"
+puts "tests: $passed passed, $failed failed"
 exit [expr {$failed > 0 || $passed == 0}]
