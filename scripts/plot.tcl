@@ -264,17 +264,21 @@ proc plot::chart {data signals options} {
     }
     set previous $time
   }
-  set from [lindex $times 0]
-  set to [lindex $times end]
-  if {[dict get $options from] ne ""} {
-    set from [expr {max($from, [dict get $options from])}]
+  set first [lindex $times 0]
+  set last [lindex $times end]
+  set from [dict get $options from]
+  set to [dict get $options to]
+  if {$from eq ""} {
+    set from $first
   }
-  if {[dict get $options to] ne ""} {
-    set to [expr {min($to, [dict get $options to])}]
+  if {$to eq ""} {
+    set to $last
   }
-  if {$from >= $to} {
-    error "empty time range: nothing of $scale [lindex $times 0] to [lindex $times end] lies in $from to $to"
+  if {max($from, $first) >= min($to, $last)} {
+    error "empty time range: $from to $to holds none of $scale $first to $last"
   }
+  set from [expr {max($from, $first)}]
+  set to [expr {min($to, $last)}]
   if {$scale eq "time"} {
     set factor 1e9
     set caption "time (ns)"
@@ -340,7 +344,15 @@ proc plot::chart {data signals options} {
     }
     lassign [range $values] low high
     lassign [ticks $low $high [expr {max(2, $band / 50)}]] step marks
-    lappend axes [list $low $high $step $marks]
+
+    # Narrow bands keep every other mark or fewer, so the labels stay apart
+    set spacing [expr {$step / ($high - $low) * $band}]
+    set every [expr {int(ceil(22 / $spacing))}]
+    set kept {}
+    for {set mark 0} {$mark < [llength $marks]} {incr mark $every} {
+      lappend kept [lindex $marks $mark]
+    }
+    lappend axes [list $low $high $step $kept]
   }
   set labelWidth 0
   foreach axis $axes {
@@ -460,7 +472,7 @@ proc plot::main {arguments} {
   set columns [lrange [dict keys $data] 1 end]
   set signals {}
   if {[dict exists $options --signals]} {
-    foreach name [dict get $options --signals] {
+    foreach name [regexp -all -inline {\S+} [dict get $options --signals]] {
       set key [string tolower $name]
       if {![dict exists $data $key] && [regexp {^[^\s()]+$} $key]} {
         set key "v($key)"
