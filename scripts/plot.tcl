@@ -72,7 +72,7 @@ proc plot::box {imageName x0 y0 x1 y1 color} {
   }
 }
 
-# Bresenham line, thickened to two pixels across its main direction
+# Bresenham line, thick 2 adds a pixel across its main direction
 proc plot::line {imageName x0 y0 x1 y1 color {thick 1}} {
   upvar 1 $imageName image
   set x0 [expr {round($x0)}]
