@@ -187,6 +187,7 @@ sforcen forcen xslice.dlb search 0 force
 eprobeq q 0 xr0c0.q 0 1
 eprobeqb qb 0 xr0c0.qb 0 1
 esplit split 0 xslice.dl xslice.dlb 1
+ecolumn column 0 bl0 blb0 1
 elatch latch 0 xslice.sp xslice.sn 1
 
 * cell states
@@ -209,7 +210,7 @@ elatch latch 0 xslice.sp xslice.sn 1
 .ic v(xr1c14.q)={vdd} v(xr1c14.qb)=0 v(xr1c15.q)=0 v(xr1c15.qb)={vdd}
 
 .control
-save split latch q qb dout se equ bl0 blb0
+save split latch q qb dout se equ column
 set wr_singlescale
 set wr_vecnames
 
@@ -225,7 +226,7 @@ stop when time = 148.5n
 tran 50p 149n
 let count = 0
 while count < 6
-  if v(latch)[length(v(latch)) - 1] > 0
+  if v(latch)[length(v(latch)) - 1] gt 0
     let vsearch = vsearch - step
   else
     let vsearch = vsearch + step
@@ -244,8 +245,8 @@ let low = 0.2 * vdd
 let high = 0.8 * vdd
 meas tran split_zero find v(split) when v(se)=$&mid fall=1 from=32.5n
 meas tran split_one find v(split) when v(se)=$&mid fall=1 from=82.5n
-meas tran bl_zero find v(bl0,blb0) when v(equ)=$&mid fall=1 from=32.5n
-meas tran bl_one find v(bl0,blb0) when v(equ)=$&mid fall=1 from=82.5n
+meas tran bl_zero find v(column) when v(equ)=$&mid fall=1 from=32.5n
+meas tran bl_one find v(column) when v(equ)=$&mid fall=1 from=82.5n
 meas tran dl_zero find v(split) when v(equ)=$&mid fall=1 from=32.5n
 meas tran dl_one find v(split) when v(equ)=$&mid fall=1 from=82.5n
 let ta_zero = 42.5n
@@ -262,13 +263,15 @@ let margin_mv = split_mv + offset_mv
 let margin_one_mv = split_one_mv - offset_mv
 let t_zero = ta_zero - 32.5n
 let t_one = ta_one - 82.5n
-let t_access_ns = 1e9 * (t_zero * (t_zero >= t_one) + t_one * (t_one > t_zero))
-let read_correct = (dout_zero < low) * (dout_one > high)
+let t_access_ns = 1e9 * (t_zero * (t_zero ge t_one) + t_one * (t_one gt t_zero))
+let read_correct = (dout_zero lt low) * (dout_one gt high)
 let residual = abs(bl_zero)
-let residual = residual + (abs(bl_one) - residual) * (abs(bl_one) > residual)
-let residual = residual + (abs(dl_zero) - residual) * (abs(dl_zero) > residual)
-let residual = residual + (abs(dl_one) - residual) * (abs(dl_one) > residual)
+let residual = residual + (abs(bl_one) - residual) * (abs(bl_one) gt residual)
+let residual = residual + (abs(dl_zero) - residual) * (abs(dl_zero) gt residual)
+let residual = residual + (abs(dl_one) - residual) * (abs(dl_one) gt residual)
 let eq_residual_mv = 1000 * residual
+let timepoints = length(time)
+print timepoints
 print split_mv split_one_mv offset_mv margin_mv margin_one_mv t_access_ns read_correct eq_residual_mv
 
 * write of 1 into row 0 at 42.5 ns, for the flip script

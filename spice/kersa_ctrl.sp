@@ -1,0 +1,90 @@
+* KERSA control: buffered windows, latch and output enables, column selects
+* Every line is driven by a kersa_ctrldrv. The true line takes two stages and
+* the complement one, so each pair skews by one small inverter.
+.subckt kersa_ctrl EQI SEI SAENI OLEI WENI CA0 CA1 EQ EQB SE SEB LE LEB RST RSTB OLE OLEB WEN WENB
++ CS0 CS1 CS2 CS3 CSB0 CSB1 CSB2 CSB3 VDD VSS
+
+* equalize
+Xeqi EQI EQN VDD VSS kersa_inv
+* EQ and EQB each carry 16 equalizers and four DL-DLB equalizers, about
+* 400 fF, so each takes two drivers in parallel.
+Xeqa EQN EQ VDD VSS kersa_ctrldrv
+Xeqb EQN EQ VDD VSS kersa_ctrldrv
+Xeqba EQI EQB VDD VSS kersa_ctrldrv
+Xeqbb EQI EQB VDD VSS kersa_ctrldrv
+
+* sample switches
+Xsei SEI SEN VDD VSS kersa_inv
+Xse SEN SE VDD VSS kersa_ctrldrv
+Xseb SEI SEB VDD VSS kersa_ctrldrv
+
+* latch enable
+* LE senses the buffered SE line itself, so it rises only after the sample
+* switches are open, by gate delays at every corner.
+Xsesense SE SEOFF VDD VSS kersa_inv
+Xlenand SAENI SEOFF LEN VDD VSS kersa_nand2
+Xle LEN LE VDD VSS kersa_ctrldrv
+Xlei LEN LEP VDD VSS kersa_inv
+Xleb LEP LEB VDD VSS kersa_ctrldrv
+
+* latch reset, during EQ while the latch is off
+Xrstnand EQI LEB RSTN VDD VSS kersa_nand2
+Xrst RSTN RST VDD VSS kersa_ctrldrv
+Xrsti RSTN RSTP VDD VSS kersa_inv
+Xrstb RSTP RSTB VDD VSS kersa_ctrldrv
+
+* output latch enable
+* OLE follows the buffered LE line, so the output latch opens after the
+* sense latch has fired.
+Xolenand OLEI LE OLEN VDD VSS kersa_nand2
+Xole OLEN OLE VDD VSS kersa_ctrldrv
+Xolei OLEN OLEP VDD VSS kersa_inv
+Xoleb OLEP OLEB VDD VSS kersa_ctrldrv
+
+* write enable
+Xweni WENI WENN VDD VSS kersa_inv
+Xwen WENN WEN VDD VSS kersa_ctrldrv
+Xwenb WENI WENB VDD VSS kersa_ctrldrv
+
+* column selects
+Xca0 CA0 CA0B VDD VSS kersa_inv
+Xca1 CA1 CA1B VDD VSS kersa_inv
+Xcs0nand CA1B CA0B CSN0 VDD VSS kersa_nand2
+Xcs1nand CA1B CA0 CSN1 VDD VSS kersa_nand2
+Xcs2nand CA1 CA0B CSN2 VDD VSS kersa_nand2
+Xcs3nand CA1 CA0 CSN3 VDD VSS kersa_nand2
+Xcs0 CSN0 CS0 VDD VSS kersa_ctrldrv
+Xcs1 CSN1 CS1 VDD VSS kersa_ctrldrv
+Xcs2 CSN2 CS2 VDD VSS kersa_ctrldrv
+Xcs3 CSN3 CS3 VDD VSS kersa_ctrldrv
+Xcsi0 CSN0 CSP0 VDD VSS kersa_inv
+Xcsi1 CSN1 CSP1 VDD VSS kersa_inv
+Xcsi2 CSN2 CSP2 VDD VSS kersa_inv
+Xcsi3 CSN3 CSP3 VDD VSS kersa_inv
+Xcsb0 CSP0 CSB0 VDD VSS kersa_ctrldrv
+Xcsb1 CSP1 CSB1 VDD VSS kersa_ctrldrv
+Xcsb2 CSP2 CSB2 VDD VSS kersa_ctrldrv
+Xcsb3 CSP3 CSB3 VDD VSS kersa_ctrldrv
+
+* control line wiring across four slices
+CEQ EQ VSS 60f
+CEQB EQB VSS 60f
+CSE SE VSS 20f
+CSEB SEB VSS 20f
+CLE LE VSS 20f
+CLEB LEB VSS 20f
+CRST RST VSS 20f
+CRSTB RSTB VSS 20f
+COLE OLE VSS 20f
+COLEB OLEB VSS 20f
+CWEN WEN VSS 20f
+CWENB WENB VSS 20f
+CCS0 CS0 VSS 20f
+CCS1 CS1 VSS 20f
+CCS2 CS2 VSS 20f
+CCS3 CS3 VSS 20f
+CCSB0 CSB0 VSS 20f
+CCSB1 CSB1 VSS 20f
+CCSB2 CSB2 VSS 20f
+CCSB3 CSB3 VSS 20f
+.ends
