@@ -1,5 +1,5 @@
 * KERSA drift: 100 back-to-back reads of word 0 on all 32 bitlines
-.param vdd=1.2
+* vdd comes from the sign-off header of each corner
 
 .include $ROOT/spice/kersa_harness.sp
 .include $ROOT/spice/kersa_ctrl.sp

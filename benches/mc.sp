@@ -1,6 +1,6 @@
 * KERSA mc: one slice, one column and two decoded rows of real cells
 
-.param vdd=1.2
+* vdd comes from the sign-off header of each corner
 .param vd=0
 .csparam vdd={vdd}
 

@@ -1,5 +1,5 @@
 * KERSA power: reads and writes alternating, sequencer as kit cells
-.param vdd=1.2
+* vdd comes from the sign-off header of each corner
 
 .include $ROOT/build/synth/kersa_seq.spice
 .include $ROOT/spice/kersa_ctrl.sp

@@ -1,6 +1,6 @@
 * KERSA read noise margin: butterflies of one cell at three bitline levels
 .include ../build/xschem/kersa_cell.spice
-.param vdd=1.2
+* vdd comes from the sign-off header of each corner
 .param level=0.5
 
 vdd vdd 0 {vdd}

@@ -1,5 +1,5 @@
 * KERSA standby: clock stopped and CE low after a read, sequencer as kit cells
-.param vdd=1.2
+* vdd comes from the sign-off header of each corner
 
 .include $ROOT/build/synth/kersa_seq.spice
 .include $ROOT/spice/kersa_ctrl.sp
