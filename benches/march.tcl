@@ -121,7 +121,21 @@ proc deck {folder group rows end reads} {
     }
   }
 
-  lappend lines "" ".control" "save dout0 dout1 dout2 dout3" "tran $step ${end}n"
+  # The whole macro's operating point with the cell states held stalls in
+  # gmin stepping, so the run starts from the states alone and the two reset
+  # cycles settle the periphery before the first access.
+  # VREF and the bitlines start equalized, as the run has no operating point
+  set items [list "v(vref)=[expr {$vdd / 2.0}]"]
+  foreach name {bl blb} {
+    for {set column 0} {$column < 16} {incr column} {
+      lappend items "v(xmacro.$name$column)=[expr {$vdd / 2.0}]"
+    }
+  }
+  for {set i 0} {$i < [llength $items]} {incr i 6} {
+    lappend lines ".ic [join [lrange $items $i [expr {$i + 5}]] { }]"
+  }
+
+  lappend lines "" ".control" "save dout0 dout1 dout2 dout3" "tran $step ${end}n uic"
   set index 0
   foreach item $reads {
     lassign $item edge
@@ -160,13 +174,13 @@ foreach run $runs {
   lassign $run group folder
   set channel [open "|sh -c {cd \"$folder\" && exec ngspice -b march.sp > march.log 2>&1}" r]
   fconfigure $channel -blocking 0
-  set ::channel($group) $channel
+  set ::pipe($group) $channel
   fileevent $channel readable [list finish $group]
   incr pending
 }
 
 proc finish {group} {
-  set channel $::channel($group)
+  set channel $::pipe($group)
   read $channel
   if {![eof $channel]} {
     return

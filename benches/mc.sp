@@ -1,8 +1,11 @@
-* KERSA mc: one slice, one column and two decoded rows of real cells
+* KERSA mc: one slice, one column of real cells and the decoded row 0 of real cells
 
 * vdd comes from the sign-off header of each corner
-.param vd=0
 .csparam vdd={vdd}
+
+* A relative tolerance of 1e-3 halves the timepoints of the header's 1e-4 and
+* moved split, access time and offset by under 0.2% at tt (doc/benchmark.md).
+.option reltol=1e-3
 
 .include $ROOT/spice/kersa_harness.sp
 .include $ROOT/spice/kersa_ctrl.sp
@@ -17,7 +20,7 @@ rref half vref 5k
 cref vref 0 2.4p
 
 * sequencer, its buffers and the decode
-Xseq vdd 0 eqi wlen sei saeni olei weni ra0 ra1 ra2 ra3 ca0 ca1 d0 d1 d2 d3 kersa_harness
+Xseq vdd 0 eqs wlen ses saens olei weni ra0 ra1 ra2 ra3 ca0 ca1 d0 d1 d2 d3 kersa_harness
 + supply={vdd} vectors="$ROOT/build/stim/mc.vec" image="$ROOT/build/cosim/kersa_seq.vvp"
 Xctrl eqi sei saeni olei weni ca0 ca1 equ eqb se seb le leb rst rstb ole oleb wen wenb
 + cs0 cs1 cs2 cs3 csb0 csb1 csb2 csb3 vdd 0 kersa_ctrl
@@ -73,7 +76,7 @@ Xr13c0 bl0 blb0 wl13 vdd 0 kersa_cell
 Xr14c0 bl0 blb0 wl14 vdd 0 kersa_cell
 Xr15c0 bl0 blb0 wl15 vdd 0 kersa_cell
 
-* rows 0 and 1 on the other 15 columns
+* row 0 on the other 15 columns
 Xr0c1 bl1 blb1 wl0 vdd 0 kersa_cell
 Xr0c2 bl2 blb2 wl0 vdd 0 kersa_cell
 Xr0c3 bl3 blb3 wl0 vdd 0 kersa_cell
@@ -89,21 +92,6 @@ Xr0c12 blx12 blbx12 wl0 vdd 0 kersa_cell
 Xr0c13 blx13 blbx13 wl0 vdd 0 kersa_cell
 Xr0c14 blx14 blbx14 wl0 vdd 0 kersa_cell
 Xr0c15 blx15 blbx15 wl0 vdd 0 kersa_cell
-Xr1c1 bl1 blb1 wl1 vdd 0 kersa_cell
-Xr1c2 bl2 blb2 wl1 vdd 0 kersa_cell
-Xr1c3 bl3 blb3 wl1 vdd 0 kersa_cell
-Xr1c4 blx4 blbx4 wl1 vdd 0 kersa_cell
-Xr1c5 blx5 blbx5 wl1 vdd 0 kersa_cell
-Xr1c6 blx6 blbx6 wl1 vdd 0 kersa_cell
-Xr1c7 blx7 blbx7 wl1 vdd 0 kersa_cell
-Xr1c8 blx8 blbx8 wl1 vdd 0 kersa_cell
-Xr1c9 blx9 blbx9 wl1 vdd 0 kersa_cell
-Xr1c10 blx10 blbx10 wl1 vdd 0 kersa_cell
-Xr1c11 blx11 blbx11 wl1 vdd 0 kersa_cell
-Xr1c12 blx12 blbx12 wl1 vdd 0 kersa_cell
-Xr1c13 blx13 blbx13 wl1 vdd 0 kersa_cell
-Xr1c14 blx14 blbx14 wl1 vdd 0 kersa_cell
-Xr1c15 blx15 blbx15 wl1 vdd 0 kersa_cell
 
 * equalizers of the columns outside the slice
 Xeq4 blx4 blbx4 equ eqb vref vdd 0 kersa_eq
@@ -122,7 +110,8 @@ Xeq15 blx15 blbx15 equ eqb vref vdd 0 kersa_eq
 * wire estimates
 * Bitlines carry 6 fF of wire, and where cells are left out, their access
 * junctions (about 0.1 fF each). Word lines carry 10 fF of wire, and the
-* single-cell ones the gates of the 15 cells left out.
+* single-cell ones the gates of the 15 cells left out (row 1 is a real cell
+* only on column 0, where it is read and written).
 cbl0 bl0 0 6f
 cblb0 blb0 0 6f
 cbl1 bl1 0 7.5f
@@ -156,7 +145,7 @@ cblb14 blbx14 0 7.5f
 cbl15 blx15 0 7.5f
 cblb15 blbx15 0 7.5f
 cwl0 wl0 0 10f
-cwl1 wl1 0 10f
+cwl1 wl1 0 25f
 cwl2 wl2 0 25f
 cwl3 wl3 0 25f
 cwl4 wl4 0 25f
@@ -173,14 +162,32 @@ cwl14 wl14 0 25f
 cwl15 wl15 0 25f
 
 * offset search drive
-* Ideal sources force DL and DLB about VREF through switches that close after
-* the last measured read, so the search sees the sample's own SA.
+* After read B the sequencer idles with CE low, EQ on and every window off.
+* From 72.8 ns switches hand EQ, SE and SAEN of the control block to bench
+* pulses, four steps of 4.5 ns, and ideal sources force DL and DLB about VREF, so
+* the search sees the sample's own SA through its own control gates. At the
+* hand-over both sides stand at EQ high, SE and SAEN low.
+vmode mode 0 pwl(0 0 72.7n 0 72.8n 1)
+* The sequencer side is on while mode is low, as its control voltage is -v(mode).
+smeq eqs eqi 0 mode seqside
+smse ses sei 0 mode seqside
+smsaen saens saeni 0 mode seqside
+speq eqp eqi mode 0 benchside
+spse sep sei mode 0 benchside
+spsaen saenp saeni mode 0 benchside
+.model seqside sw vt=-0.5 vh=0 ron=10 roff=1e12
+.model benchside sw vt=0.5 vh=0 ron=10 roff=1e12
+* Step k starts at 73 + 4.5k ns. EQ resets the latch for 0.7 ns, SE samples
+* for 2 ns as in a read, LE fires from SE's fall, the decision is read 1.4 ns
+* after SE's fall, and SAEN falls just after it, before the next reset.
+veqp eqp 0 pulse({vdd} 0 73.8n 0.1n 0.1n 3.6n 4.5n)
+vsep sep 0 pulse(0 {vdd} 73.9n 0.1n 0.1n 1.9n 4.5n)
+vsaenp saenp 0 pulse(0 {vdd} 73.9n 0.1n 0.1n 3.4n 4.5n)
 vdiff diff 0 0
 bforcep forcep 0 v = v(vref) + v(diff)/2
 bforcen forcen 0 v = v(vref) - v(diff)/2
-vsearch search 0 pwl(0 0 90.5n 0 90.6n 1)
-sforcep forcep xslice.dl search 0 force
-sforcen forcen xslice.dlb search 0 force
+sforcep forcep xslice.dl mode 0 force
+sforcen forcen xslice.dlb mode 0 force
 .model force sw vt=0.5 vh=0 ron=10 roff=1e12
 
 * probes
@@ -202,30 +209,25 @@ elatch latch 0 xslice.sp xslice.sn 1
 .ic v(xr0c5.q)={vdd} v(xr0c5.qb)=0 v(xr0c6.q)=0 v(xr0c6.qb)={vdd} v(xr0c7.q)={vdd} v(xr0c7.qb)=0
 .ic v(xr0c8.q)=0 v(xr0c8.qb)={vdd} v(xr0c9.q)={vdd} v(xr0c9.qb)=0 v(xr0c10.q)=0 v(xr0c10.qb)={vdd}
 .ic v(xr0c11.q)={vdd} v(xr0c11.qb)=0 v(xr0c12.q)=0 v(xr0c12.qb)={vdd} v(xr0c13.q)={vdd} v(xr0c13.qb)=0
-.ic v(xr0c14.q)=0 v(xr0c14.qb)={vdd} v(xr0c15.q)={vdd} v(xr0c15.qb)=0 v(xr1c1.q)=0 v(xr1c1.qb)={vdd}
-.ic v(xr1c2.q)={vdd} v(xr1c2.qb)=0 v(xr1c3.q)=0 v(xr1c3.qb)={vdd} v(xr1c4.q)={vdd} v(xr1c4.qb)=0
-.ic v(xr1c5.q)=0 v(xr1c5.qb)={vdd} v(xr1c6.q)={vdd} v(xr1c6.qb)=0 v(xr1c7.q)=0 v(xr1c7.qb)={vdd}
-.ic v(xr1c8.q)={vdd} v(xr1c8.qb)=0 v(xr1c9.q)=0 v(xr1c9.qb)={vdd} v(xr1c10.q)={vdd} v(xr1c10.qb)=0
-.ic v(xr1c11.q)=0 v(xr1c11.qb)={vdd} v(xr1c12.q)={vdd} v(xr1c12.qb)=0 v(xr1c13.q)=0 v(xr1c13.qb)={vdd}
-.ic v(xr1c14.q)={vdd} v(xr1c14.qb)=0 v(xr1c15.q)=0 v(xr1c15.qb)={vdd}
+.ic v(xr0c14.q)=0 v(xr0c14.qb)={vdd} v(xr0c15.q)={vdd} v(xr0c15.qb)=0
 
 .control
-save split latch q qb dout se equ column
+save split latch q qb dout se equ column wl0
 set wr_singlescale
 set wr_vecnames
 
-* search decisions, each 6 ns after a search read edge
+* search decisions, 4.3 ns into each 4.5 ns step
 let vsearch = 0
-let step = 0.032
-stop when time = 98.5n
-stop when time = 108.5n
-stop when time = 118.5n
-stop when time = 128.5n
-stop when time = 138.5n
-stop when time = 148.5n
-tran 50p 149n
+* Steps of 24, 12, 6 and 3 mV end within 3 mV of the trip point, which may
+* lie within 45 mV of zero.
+let step = 0.024
+stop when time = 77.3n
+stop when time = 81.8n
+stop when time = 86.3n
+stop when time = 90.8n
+tran 50p 91n 0 0.5n
 let count = 0
-while count < 6
+while count < 4
   if v(latch)[length(v(latch)) - 1] gt 0
     let vsearch = vsearch - step
   else
@@ -234,27 +236,30 @@ while count < 6
   let step = step / 2
   alter vdiff dc = vsearch
   let count = count + 1
-  if count < 6
+  if count < 4
     resume
   end
 end
 
-* reads: A reads 0 at 32.5 ns, B reads 1 at 82.5 ns
+* reads: A reads 0 at 32.5 ns, B reads 1 at 62.5 ns
+* The residual is taken where the word line of the read starts to rise, at
+* 10% of VDD, before its cell moves the bitlines.
 let mid = vdd / 2
 let low = 0.2 * vdd
 let high = 0.8 * vdd
+let wlon = 0.1 * vdd
 meas tran split_zero find v(split) when v(se)=$&mid fall=1 from=32.5n
-meas tran split_one find v(split) when v(se)=$&mid fall=1 from=82.5n
-meas tran bl_zero find v(column) when v(equ)=$&mid fall=1 from=32.5n
-meas tran bl_one find v(column) when v(equ)=$&mid fall=1 from=82.5n
-meas tran dl_zero find v(split) when v(equ)=$&mid fall=1 from=32.5n
-meas tran dl_one find v(split) when v(equ)=$&mid fall=1 from=82.5n
+meas tran split_one find v(split) when v(se)=$&mid fall=1 from=62.5n
+meas tran bl_zero find v(column) when v(wl0)=$&wlon rise=1 from=32.5n
+meas tran bl_one find v(column) when v(wl0)=$&wlon rise=1 from=62.5n
+meas tran dl_zero find v(split) when v(wl0)=$&wlon rise=1 from=32.5n
+meas tran dl_one find v(split) when v(wl0)=$&wlon rise=1 from=62.5n
 let ta_zero = 42.5n
-let ta_one = 92.5n
+let ta_one = 72.5n
 meas tran ta_zero when v(dout)=$&low fall=1 from=32.5n
-meas tran ta_one when v(dout)=$&high rise=1 from=82.5n
+meas tran ta_one when v(dout)=$&high rise=1 from=62.5n
 meas tran dout_zero find v(dout) at=37.5n
-meas tran dout_one find v(dout) at=87.5n
+meas tran dout_one find v(dout) at=67.5n
 
 let split_mv = -1000 * split_zero
 let split_one_mv = 1000 * split_one
@@ -262,7 +267,7 @@ let offset_mv = 1000 * vsearch
 let margin_mv = split_mv + offset_mv
 let margin_one_mv = split_one_mv - offset_mv
 let t_zero = ta_zero - 32.5n
-let t_one = ta_one - 82.5n
+let t_one = ta_one - 62.5n
 let t_access_ns = 1e9 * (t_zero * (t_zero ge t_one) + t_one * (t_one gt t_zero))
 let read_correct = (dout_zero lt low) * (dout_one gt high)
 let residual = abs(bl_zero)
@@ -275,7 +280,7 @@ print timepoints
 print split_mv split_one_mv offset_mv margin_mv margin_one_mv t_access_ns read_correct eq_residual_mv
 
 * write of 1 into row 0 at 42.5 ns, for the flip script
-linearize q qb
-wrdata mc_flip.dat q qb
+linearize v(q) v(qb)
+wrdata mc_flip.dat v(q) v(qb)
 .endc
 .end

@@ -49,6 +49,13 @@ Xbd3 di3 d3 vdd 0 sg13g2_buf_2
 Xmacro eqi wleni sei saeni olei weni rai0 rai1 rai2 rai3 cai0 cai1 di0 di1 di2 di3
 + dout0 dout1 dout2 dout3 vref vdd 0 kersa_macro
 .include $ROOT/spice/kersa_array_checkerboard.ic
+* VREF and the bitlines start equalized, as the run has no operating point
+.ic v(vref)={vdd/2} v(xmacro.bl0)={vdd/2} v(xmacro.bl1)={vdd/2} v(xmacro.bl2)={vdd/2} v(xmacro.bl3)={vdd/2} v(xmacro.bl4)={vdd/2}
+.ic v(xmacro.bl5)={vdd/2} v(xmacro.bl6)={vdd/2} v(xmacro.bl7)={vdd/2} v(xmacro.bl8)={vdd/2} v(xmacro.bl9)={vdd/2} v(xmacro.bl10)={vdd/2}
+.ic v(xmacro.bl11)={vdd/2} v(xmacro.bl12)={vdd/2} v(xmacro.bl13)={vdd/2} v(xmacro.bl14)={vdd/2} v(xmacro.bl15)={vdd/2} v(xmacro.blb0)={vdd/2}
+.ic v(xmacro.blb1)={vdd/2} v(xmacro.blb2)={vdd/2} v(xmacro.blb3)={vdd/2} v(xmacro.blb4)={vdd/2} v(xmacro.blb5)={vdd/2} v(xmacro.blb6)={vdd/2}
+.ic v(xmacro.blb7)={vdd/2} v(xmacro.blb8)={vdd/2} v(xmacro.blb9)={vdd/2} v(xmacro.blb10)={vdd/2} v(xmacro.blb11)={vdd/2} v(xmacro.blb12)={vdd/2}
+.ic v(xmacro.blb13)={vdd/2} v(xmacro.blb14)={vdd/2} v(xmacro.blb15)={vdd/2}
 
 * output loads
 Xflop0 q0 qn0 0 dout0 vload vload 0 sg13g2_dfrbp_1
@@ -63,7 +70,10 @@ cdout3 dout3 0 10f
 * The eight accesses run from 12.5 to 92.5 ns.
 .control
 save vdd#branch vref_meter#branch dout0
-tran 100p 92.5n
+* The whole macro's operating point with the cell states held stalls in gmin
+* stepping, so the run starts from the states alone and the reset cycle
+* settles the periphery.
+tran 100p 92.5n uic
 meas tran idd_avg avg vdd#branch from=12.5n to=92.5n
 meas tran iref_avg avg vref_meter#branch from=12.5n to=92.5n
 let idd_avg_ua = -1e6 * idd_avg

@@ -1,0 +1,129 @@
+KERSA design review findings
+============================
+
+The nine findings of the plan's design review, and the cases of its second
+reading, in this project's words. Each row says how the circuit answers the
+case and which bench or test of this repository covers it. The rows come from
+reading the review; the status column says what has been run on the
+schematic, and the README's table of results names the runs.
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - 100 reads of one address at ss, -40 C. Every read pulls the low
+       bitline of all 16 columns to ground, and a 5 kOhm restore cannot bring
+       the shared level back within the 2.5 ns equalize, so the level sinks
+       towards a third of VDD.
+     - misses equalized_level
+     - Full discharge is budgeted. VREF has a 2 pF reservoir, each line a
+       restore device of under 10 kOhm, and the benches load VREF with all
+       16 columns.
+     - ``benches/drift.sp`` at every corner (equalized_level);
+       ``benches/rnm.sp`` at 0.35, 0.5 and 0.65 VDD
+   * - 2
+     - A write and then a read of the opposite value on the same column at
+       ss, -40 C. Minimum-length switches are dead at mid-rail, and the
+       residual points at the written data.
+     - costs margin
+     - Every mid-rail switch (pass gate, restore pair, mux legs, DL-DLB
+       equalizer, SA switches) has a long channel; DL-DLB has its own
+       equalizer during EQ.
+     - ``benches/mc.sp`` (equalize_residual, read after an opposite write
+       in another row); march
+   * - 3
+     - A read of 0xF after 0x0. An output latch that opens before the sense
+       latch has fired drags the SA nodes toward the old data.
+     - blocks the function at a small split
+     - OLE follows LE through gates in ``kersa_ctrl``; ``kersa_dout`` buffers
+       SP and SN with matched inverters.
+     - march (every read follows opposite data); mc
+   * - 4
+     - Address 0 with WLEN high. Active-low predecode lines with NAND2 row
+       gates and inverting drivers raise the wrong nine rows.
+     - blocks the function
+     - Predecoders of NAND and inverter with active-high lines, NAND2 row
+       gates, inverting drivers (``spice/kersa_rowdec.sp``).
+     - march over all 64 words
+   * - 5
+     - The march on the whole macro would take one to two hours a corner.
+     - breaks CI
+     - One command bench, ``benches/march.tcl``, runs four concurrent runs of
+       four rows each, one folder and one thread each, and saves only DOUT.
+     - march CPU in ``doc/benchmark.md``; CI minutes in every landing
+   * - 6
+     - An mc bench on a cut macro with eight search steps would take 450
+       core minutes for 201 runs.
+     - breaks CI
+     - mc holds the slice, one column of 16 real cells and the decoded row 0
+       of 16 real cells; the offset search is four steps of 4.5 ns.
+     - mc CPU in ``doc/benchmark.md``
+   * - 7
+     - Supply current with every sequencer flip-flop on the 400 MHz clock,
+       and the sequencer left out of the transistor figure.
+     - misses supply_current unseen
+     - Only the phase counter and the window registers run on CLK4; the
+       command registers load once a cycle. The power bench runs the
+       sequencer's Yosys netlist on sg13g2_stdcell at transistor level.
+     - ``benches/power.sp`` (supply_current)
+   * - 8
+     - Standby at ff, 1.32 V, 105 C, where minimum cells alone leak about
+       1.1 uA.
+     - misses standby_current (stretch)
+     - Longer channels in the cell pull-ups and the static drivers.
+     - ``benches/standby.sp``
+   * - 9
+     - Clock-referenced figures at ss, with the sequencer switching at the
+       clock edge while a real flip-flop takes up to 0.45 ns.
+     - costs margin unseen
+     - The bridges release the sequencer's outputs 0.5 ns after the CLK4
+       edge at every corner, through sg13g2_buf_2 at transistor level.
+     - mc (access_time, write_margin)
+
+Cases of the second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Taking the worse of the two reads in each sample shrinks the spread
+       of the margin, so a 3.6 sigma design would pass a 4.5 sigma row.
+     - passes a design that misses read_margin
+     - margin_mv is the read of 0 in every sample; the read of 1 is held to
+       the same limits by our own rows read_margin_one and
+       read_margin_one_mean. No minimum is taken within a sample.
+     - ``benches/mc.sp``; ``signoff/kersa.toml``
+   * - 2
+     - No measured read followed an opposite write on its column, so the
+       equalize residual added to the margin.
+     - hides lost margin
+     - mc has a second decoded row on the same column. Row 1 is written
+       with the opposite value just before each measured read of row 0, and
+       the residual at the rise of the read's word line is our own row
+       equalize_residual. The march steps rows fastest.
+     - ``benches/mc.sp``, ``benches/mc.ops`` (equalize_residual);
+       ``benches/march.tcl``
+   * - 3
+     - In standby the SA nodes rest near mid-rail and the output inverters of
+       every kersa_dout conduct.
+     - misses standby_current
+     - The input inverters of ``kersa_dout`` have a head and a foot device,
+       on only while OLE is high. The standby bench enters standby after a
+       read.
+     - ``benches/standby.sp`` (standby_current)
