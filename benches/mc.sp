@@ -4,7 +4,8 @@
 .csparam vdd={vdd}
 
 * A relative tolerance of 1e-3 halves the timepoints of the header's 1e-4 and
-* moved split, access time and offset by under 0.2% at tt (doc/benchmark.md).
+* moved split, access time and offset by under 0.2% at tt, as the benchmark
+* notes record.
 .option reltol=1e-3
 
 .include $ROOT/spice/kersa_harness.sp

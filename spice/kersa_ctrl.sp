@@ -1,6 +1,6 @@
 * KERSA control: buffered windows, latch and output enables, column selects
-* Every line is driven by a kersa_ctrldrv. The true line takes two stages and
-* the complement one, so each pair skews by one small inverter.
+* Every line is driven by a kersa_ctrldrv, LE by a NOR driver. The true line
+* takes two stages and the complement one, so each pair skews by one stage.
 .subckt kersa_ctrl EQI SEI SAENI OLEI WENI CA0 CA1 EQ EQB SE SEB LE LEB RST RSTB OLE OLEB WEN WENB
 + CS0 CS1 CS2 CS3 CSB0 CSB1 CSB2 CSB3 VDD VSS
 
@@ -14,18 +14,20 @@ Xeqba EQI EQB VDD VSS kersa_ctrldrv
 Xeqbb EQI EQB VDD VSS kersa_ctrldrv
 
 * sample switches
-Xsei SEI SEN VDD VSS kersa_inv
+* SE takes a driver-sized first stage, as its line carries the LE NOR gate
+* besides the four SA switches.
+Xsei SEI SEN VDD VSS kersa_ctrldrv
 Xse SEN SE VDD VSS kersa_ctrldrv
 Xseb SEI SEB VDD VSS kersa_ctrldrv
 
 * latch enable
-* LE senses the buffered SE line itself, so it rises only after the sample
-* switches are open, by gate delays at every corner.
-Xsesense SE SEOFF VDD VSS kersa_inv
-Xlenand SAENI SEOFF LEN VDD VSS kersa_nand2
-Xle LEN LE VDD VSS kersa_ctrldrv
-Xlei LEN LEP VDD VSS kersa_inv
-Xleb LEP LEB VDD VSS kersa_ctrldrv
+* The LE driver is a NOR of the buffered SE line itself and SAEN's
+* complement, so LE rises only once the SE line is low, after SEB has already
+* risen: both sample switches are open by gate delays at every corner. LEB
+* follows LE through one driver, so the foot fires first.
+Xsaeni SAENI SAENB VDD VSS kersa_inv
+Xle SAENB SE LE VDD VSS kersa_nor2drv
+Xleb LE LEB VDD VSS kersa_ctrldrv
 
 * latch reset, during EQ while the latch is off
 Xrstnand EQI LEB RSTN VDD VSS kersa_nand2

@@ -12,7 +12,7 @@ Xeq3 BL3 BLB3 EQ EQB VREF VDD VSS kersa_eq
 Xmux BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 DL DLB CS0 CS1 CS2 CS3 CSB0 CSB1 CSB2 CSB3 EQ EQB VDD VSS kersa_colmux
 Xwdrv DL DLB D WEN WENB VDD VSS kersa_wdrv
 Xsa DL DLB SE SEB LE LEB RST RSTB SP SN VDD VSS kersa_sa
-Xdout SP SN OLE OLEB DOUT VDD VSS kersa_dout
+Xdout SP SN LE LEB OLE OLEB DOUT VDD VSS kersa_dout
 
 * latch node wiring
 CSP SP VSS 2f

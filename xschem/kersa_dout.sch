@@ -6,17 +6,19 @@ S {}
 E {}
 C {devices/iopin.sym} 0 0 0 0 {name=p1 lab=SP}
 C {devices/iopin.sym} 0 40 0 0 {name=p2 lab=SN}
-C {devices/iopin.sym} 0 80 0 0 {name=p3 lab=OLE}
-C {devices/iopin.sym} 0 120 0 0 {name=p4 lab=OLEB}
-C {devices/iopin.sym} 0 160 0 0 {name=p5 lab=DOUT}
-C {devices/iopin.sym} 0 200 0 0 {name=p6 lab=VDD}
-C {devices/iopin.sym} 0 240 0 0 {name=p7 lab=VSS}
+C {devices/iopin.sym} 0 80 0 0 {name=p3 lab=LE}
+C {devices/iopin.sym} 0 120 0 0 {name=p4 lab=LEB}
+C {devices/iopin.sym} 0 160 0 0 {name=p5 lab=OLE}
+C {devices/iopin.sym} 0 200 0 0 {name=p6 lab=OLEB}
+C {devices/iopin.sym} 0 240 0 0 {name=p7 lab=DOUT}
+C {devices/iopin.sym} 0 280 0 0 {name=p8 lab=VDD}
+C {devices/iopin.sym} 0 320 0 0 {name=p9 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MAH l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 180 0 0 0 {name=l8 lab=OLEB}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l8 lab=LEB}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l9 lab=AH}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l10 lab=VDD}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l11 lab=VDD}
-T {head, off outside OLE so mid-rail SP and SN draw no current in standby} 260 -10 0 0 0.2 0.2 {}
+T {head, on with the sense latch so the inverters settle as it fires; off in standby, where SP and SN rest near mid-rail} 260 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 120 0 0 {name=MAP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 180 120 0 0 {name=l12 lab=SP}
 C {devices/lab_pin.sym} 220 150 0 0 {name=l13 lab=SPB}
@@ -30,13 +32,13 @@ C {devices/lab_pin.sym} 220 270 0 0 {name=l18 lab=AF}
 C {devices/lab_pin.sym} 220 240 0 0 {name=l19 lab=VSS}
 T {isolating inverter on SP} 260 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 360 0 0 {name=MAF l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 180 360 0 0 {name=l20 lab=OLE}
+C {devices/lab_pin.sym} 180 360 0 0 {name=l20 lab=LE}
 C {devices/lab_pin.sym} 220 330 0 0 {name=l21 lab=AF}
 C {devices/lab_pin.sym} 220 390 0 0 {name=l22 lab=VSS}
 C {devices/lab_pin.sym} 220 360 0 0 {name=l23 lab=VSS}
-T {foot, off outside OLE} 260 350 0 0 0.2 0.2 {}
+T {foot, on with the sense latch} 260 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MBH l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l24 lab=OLEB}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l24 lab=LEB}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l25 lab=BH}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l26 lab=VDD}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l27 lab=VDD}
@@ -54,7 +56,7 @@ C {devices/lab_pin.sym} 620 270 0 0 {name=l34 lab=BF}
 C {devices/lab_pin.sym} 620 240 0 0 {name=l35 lab=VSS}
 T {isolating inverter on SN} 660 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 360 0 0 {name=MBF l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 580 360 0 0 {name=l36 lab=OLE}
+C {devices/lab_pin.sym} 580 360 0 0 {name=l36 lab=LE}
 C {devices/lab_pin.sym} 620 330 0 0 {name=l37 lab=BF}
 C {devices/lab_pin.sym} 620 390 0 0 {name=l38 lab=VSS}
 C {devices/lab_pin.sym} 620 360 0 0 {name=l39 lab=VSS}
