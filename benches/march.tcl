@@ -96,7 +96,9 @@ proc deck {folder group rows end reads} {
   foreach block {kersa_harness kersa_ctrl kersa_rowdec kersa_array kersa_slice kersa_macro} {
     lappend lines ".include $root/spice/$block.sp"
   }
-  lappend lines ".options trtol=1" ""
+  # A relative tolerance of 1e-3 halves the timepoints of the header's 1e-4,
+  # which a functional bench does not need (see the benchmark notes).
+  lappend lines ".options trtol=1 reltol=1e-3" ""
   lappend lines "vdd vdd 0 $vdd" "vhalf half 0 [expr {$vdd / 2.0}]" "rref half vref 5k"
   lappend lines "Xseq vdd 0 eqi wlen sei saeni olei weni ra0 ra1 ra2 ra3 ca0 ca1 d0 d1 d2 d3 kersa_harness"
   lappend lines "+ supply=$vdd vectors=\"[file join $folder march.vec]\" image=\"[file join $root build cosim kersa_seq.vvp]\""
@@ -145,6 +147,7 @@ proc deck {folder group rows end reads} {
     }
     incr index
   }
+  lappend lines "set wr_singlescale" "set wr_vecnames" "wrdata march.dat v(dout0) v(dout1) v(dout2) v(dout3)"
   lappend lines "let timepoints = length(time)" "print timepoints" ".endc" ".end"
   set channel [open [file join $folder march.sp] w]
   puts $channel [join $lines \n]

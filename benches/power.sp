@@ -78,6 +78,7 @@ meas tran idd_avg avg vdd#branch from=12.5n to=92.5n
 meas tran iref_avg avg vref_meter#branch from=12.5n to=92.5n
 let idd_avg_ua = -1e6 * idd_avg
 let iref_avg_ua = 1e6 * abs(iref_avg)
-print idd_avg_ua iref_avg_ua
+let timepoints = length(time)
+print idd_avg_ua iref_avg_ua timepoints
 .endc
 .end

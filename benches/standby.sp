@@ -77,6 +77,7 @@ save vdd#branch
 tran 100p 200n uic
 meas tran idd avg vdd#branch from=150n to=200n
 let idd_ua = -1e6 * idd
-print idd_ua
+let timepoints = length(time)
+print idd_ua timepoints
 .endc
 .end

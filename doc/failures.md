@@ -7,3 +7,21 @@ Each entry gives what failed, the cause and the fix, with the run that showed it
 The first cell (pull-up 0.15/0.18 um, pull-down 0.30/0.13 um, access 0.15/0.13 um) had a read noise margin of 5 mV mean over four samples at tt (`signoff sim signoff/kersa.toml rnm --corner tt --samples 4`, schematic), and a nominal margin of zero at the 0.35 VDD butterfly at tt, ff, and fs. With both bitlines low the access device pulls the 1 node down, and the minimum pull-up could not hold it. A precharged-high array never sees this, because there the access device only disturbs the 0 node.
 
 The cell was resized by a nominal sweep of the butterfly and a write into a 1 kOhm path at eight corner and temperature points (our own decks). The pull-up went to 0.35/0.13 um, the pull-down to 0.60/0.13 um and the access device to 0.20/0.30 um, the longer channel also cutting its mismatch. Forty samples at fs then gave 132 mV mean and 13.5 mV sigma, and the slowest write flip was 0.48 ns at ff, 105 C. The wider pull-up costs standby leakage.
+
+## Access time over 5 ns at ss
+
+The first control block took LE from the SE line through a small inverter, a NAND2 and a driver, and the output inverters of kersa_dout were enabled by OLE and OLEB. At ss, 105 C the mc bench read 5.07 to 5.16 ns against the 5.0 ns row (`signoff sim signoff/kersa.toml mc --corner ss --samples 2`, schematic), so the march would also miss its DOUT sample 5.0 ns after the edge. The waveforms put 0.4 ns between SE's input and its line, 0.55 ns from the SE line to LE, and 0.3 ns of output inverter waiting for OLEB.
+
+LE now comes from a NOR driver (kersa_nor2drv) of the SE line and SAEN's complement, one stage instead of three, and it still rises only once the SE line is low. The output inverters are enabled by LE and LEB, so they settle while the latch fires and OLE only opens the output latch. SE's first stage became a driver. The same run then gave 4.57 to 4.66 ns, and the read at 1.0 V passed.
+
+## Equalize residual read as the cell's own signal
+
+The mc bench first took BL-BLB and DL-DLB when EQ fell and reported 170 to 190 mV. EQ falls about 0.4 ns after the word line rises (tt, schematic), so by then the cell had already moved the bitlines. The residual is now taken where the read's word line reaches 10% of VDD, before its cell conducts, and reads under 1.1 mV at ss. The overlap of EQ and the word line remains and costs some split, which the margin rows include.
+
+## Offset search pinned at its bound at 1.0 V
+
+The first offset search sampled DL and DLB for 0.8 ns. At 1.0 V the SA's input switches could not bring the latch nodes to the forced difference in that time, every decision came out the same way and the offset read -63 mV, the search's bound. The search now samples for 2 ns, as a read does, and fires the latch from SE's fall through the control block.
+
+## Whole-macro operating point stalled
+
+The march, power and standby decks held every cell state with .ic and asked ngspice for an operating point. On the whole macro this stalled in gmin stepping for over five minutes at tt. These benches now start from the cell states, VREF and the bitlines at half VDD without an operating point, and the reset cycles settle the periphery before the first access.
