@@ -17,8 +17,9 @@
 vdd vdd 0 {vdd}
 vhalf half 0 {vdd/2}
 rref half vref 5k
-* reservoir of the macro, the kit MIM capacitor (about 2.4 pF)
-Xreservoir vref 0 cap_cmim w=40u l=40u
+* reservoir of the macro, the kit MIM capacitor (about 2.4 pF); its own
+* mismatch is off, as the kit mismatch library gave a nan operating point here
+Xreservoir vref 0 cap_cmim w=40u l=40u mm_ok=0
 
 * sequencer, its buffers and the decode
 Xseq vdd 0 eqs wlen ses saens olei weni ra0 ra1 ra2 ra3 ca0 ca1 d0 d1 d2 d3 kersa_harness

@@ -25,3 +25,7 @@ The first offset search sampled DL and DLB for 0.8 ns. At 1.0 V the SA's input s
 ## Whole-macro operating point stalled
 
 The march, power and standby decks held every cell state with .ic and asked ngspice for an operating point. On the whole macro this stalled in gmin stepping for over five minutes at tt. These benches now start from the cell states, VREF and the bitlines at half VDD without an operating point, and the reset cycles settle the periphery before the first access.
+
+## Every mc sample failed its operating point
+
+With the VREF reservoir as the kit's MIM capacitor, every mc run with samples stopped at "Transient op failed". Sign-off loads the kit's capacitor mismatch library for samples, and its mismatch term for cap_cmim gave a nan operating point for the whole deck; the same deck converged with the capacitor's mismatch off or with an ideal capacitor (our own debug decks at tt, schematic). The reservoir is a 2.4 pF bulk capacitor on a 5 kOhm reference path, whose few-percent mismatch moves no figure of the read, so its own mismatch is now off (mm_ok=0) while every transistor keeps its mismatch. The drift and whole-macro benches run without samples and use the capacitor as it is.
