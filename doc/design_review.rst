@@ -65,7 +65,8 @@ Findings of the design review
        core minutes for 201 runs.
      - breaks CI
      - mc holds the slice, one column of 16 real cells and the decoded row 0
-       of 16 real cells; the offset search is four steps of 4.5 ns.
+       of 16 real cells; row 1 is decoded too and real on that column. The
+       offset search is four steps of 4.5 ns.
      - mc CPU in ``doc/benchmark.md``
    * - 7
      - Supply current with every sequencer flip-flop on the 400 MHz clock,
@@ -124,6 +125,6 @@ Cases of the second reading
        every kersa_dout conduct.
      - misses standby_current
      - The input inverters of ``kersa_dout`` have a head and a foot device,
-       on only while OLE is high. The standby bench enters standby after a
+       on only while the sense latch is enabled (LE and LEB). The standby bench enters standby after a
        read.
      - ``benches/standby.sp`` (standby_current)
