@@ -126,8 +126,9 @@ proc deck {folder group rows end reads} {
   # The whole macro's operating point with the cell states held stalls in
   # gmin stepping, so the run starts from the states alone and the two reset
   # cycles settle the periphery before the first access.
-  # VREF and the bitlines start equalized, as the run has no operating point
-  set items [list "v(vref)=[expr {$vdd / 2.0}]"]
+  # VREF, the reservoir's inner node and the bitlines start equalized, as the
+  # run has no operating point
+  set items [list "v(vref)=[expr {$vdd / 2.0}]" "v(xmacro.xreservoir.1)=[expr {$vdd / 2.0}]"]
   foreach name {bl blb} {
     for {set column 0} {$column < 16} {incr column} {
       lappend items "v(xmacro.$name$column)=[expr {$vdd / 2.0}]"

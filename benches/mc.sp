@@ -213,6 +213,18 @@ elatch latch 0 xslice.sp xslice.sn 1
 .ic v(xr0c11.q)={vdd} v(xr0c11.qb)=0 v(xr0c12.q)=0 v(xr0c12.qb)={vdd} v(xr0c13.q)={vdd} v(xr0c13.qb)=0
 .ic v(xr0c14.q)=0 v(xr0c14.qb)={vdd} v(xr0c15.q)={vdd} v(xr0c15.qb)=0
 
+* equalized start
+* The run starts from the cell states and an equalized VREF, reservoir and
+* bitlines without an operating point, as the whole-macro benches do: at ss,
+* -40 C the operating point failed in 7 of 100 samples. The reset cycle and
+* the first access settle the periphery before read A.
+.ic v(vref)={vdd/2} v(xreservoir.1)={vdd/2} v(xslice.dl)={vdd/2} v(xslice.dlb)={vdd/2}
+.ic v(bl0)={vdd/2} v(bl1)={vdd/2} v(bl2)={vdd/2} v(bl3)={vdd/2} v(blb0)={vdd/2} v(blb1)={vdd/2} v(blb2)={vdd/2} v(blb3)={vdd/2}
+.ic v(blx4)={vdd/2} v(blx5)={vdd/2} v(blx6)={vdd/2} v(blx7)={vdd/2} v(blx8)={vdd/2} v(blx9)={vdd/2}
+.ic v(blx10)={vdd/2} v(blx11)={vdd/2} v(blx12)={vdd/2} v(blx13)={vdd/2} v(blx14)={vdd/2} v(blx15)={vdd/2}
+.ic v(blbx4)={vdd/2} v(blbx5)={vdd/2} v(blbx6)={vdd/2} v(blbx7)={vdd/2} v(blbx8)={vdd/2} v(blbx9)={vdd/2}
+.ic v(blbx10)={vdd/2} v(blbx11)={vdd/2} v(blbx12)={vdd/2} v(blbx13)={vdd/2} v(blbx14)={vdd/2} v(blbx15)={vdd/2}
+
 .control
 save split latch q qb dout se equ column wl0
 set wr_singlescale
@@ -227,7 +239,7 @@ stop when time = 77.3n
 stop when time = 81.8n
 stop when time = 86.3n
 stop when time = 90.8n
-tran 50p 91n 0 0.5n
+tran 50p 91n 0 0.5n uic
 let count = 0
 while count < 4
   if v(latch)[length(v(latch)) - 1] gt 0

@@ -50,7 +50,7 @@ Xmacro eqi wleni sei saeni olei weni rai0 rai1 rai2 rai3 cai0 cai1 di0 di1 di2 d
 + dout0 dout1 dout2 dout3 vref vdd 0 kersa_macro
 .include $ROOT/spice/kersa_array_checkerboard.ic
 * VREF and the bitlines start equalized, as the run has no operating point
-.ic v(vref)={vdd/2} v(xmacro.bl0)={vdd/2} v(xmacro.bl1)={vdd/2} v(xmacro.bl2)={vdd/2} v(xmacro.bl3)={vdd/2} v(xmacro.bl4)={vdd/2}
+.ic v(vref)={vdd/2} v(xmacro.xreservoir.1)={vdd/2} v(xmacro.bl0)={vdd/2} v(xmacro.bl1)={vdd/2} v(xmacro.bl2)={vdd/2} v(xmacro.bl3)={vdd/2} v(xmacro.bl4)={vdd/2}
 .ic v(xmacro.bl5)={vdd/2} v(xmacro.bl6)={vdd/2} v(xmacro.bl7)={vdd/2} v(xmacro.bl8)={vdd/2} v(xmacro.bl9)={vdd/2} v(xmacro.bl10)={vdd/2}
 .ic v(xmacro.bl11)={vdd/2} v(xmacro.bl12)={vdd/2} v(xmacro.bl13)={vdd/2} v(xmacro.bl14)={vdd/2} v(xmacro.bl15)={vdd/2} v(xmacro.blb0)={vdd/2}
 .ic v(xmacro.blb1)={vdd/2} v(xmacro.blb2)={vdd/2} v(xmacro.blb3)={vdd/2} v(xmacro.blb4)={vdd/2} v(xmacro.blb5)={vdd/2} v(xmacro.blb6)={vdd/2}

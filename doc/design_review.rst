@@ -45,7 +45,8 @@ Findings of the design review
        latch has fired drags the SA nodes toward the old data.
      - blocks the function at a small split
      - OLE follows LE through gates in ``kersa_ctrl``; ``kersa_dout`` buffers
-       SP and SN with matched inverters.
+       SP and SN with matched inverters, whose outputs are cleared low
+       between reads so that the old data cannot kick SP and SN.
      - march (every read follows opposite data); mc
    * - 4
      - Address 0 with WLEN high. Active-low predecode lines with NAND2 row

@@ -121,3 +121,27 @@ C {devices/lab_pin.sym} 1820 90 0 0 {name=l77 lab=DOUT}
 C {devices/lab_pin.sym} 1820 150 0 0 {name=l78 lab=VSS}
 C {devices/lab_pin.sym} 1820 120 0 0 {name=l79 lab=VSS}
 T {driver} 1860 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 0 0 0 {name=MCA l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2180 0 0 0 {name=l80 lab=LEB}
+C {devices/lab_pin.sym} 2220 -30 0 0 {name=l81 lab=SPB}
+C {devices/lab_pin.sym} 2220 30 0 0 {name=l82 lab=CA}
+C {devices/lab_pin.sym} 2220 0 0 0 {name=l83 lab=VSS}
+T {output clear: with the sense latch off and the output latch closed, SPB starts every read low, so its old level cannot kick SP; long and weak, as it has all of equalize} 2260 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 120 0 0 {name=MCB l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2180 120 0 0 {name=l84 lab=OLEB}
+C {devices/lab_pin.sym} 2220 90 0 0 {name=l85 lab=CA}
+C {devices/lab_pin.sym} 2220 150 0 0 {name=l86 lab=VSS}
+C {devices/lab_pin.sym} 2220 120 0 0 {name=l87 lab=VSS}
+T {output clear, off while the output latch is open} 2260 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 240 0 0 {name=MDA l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2180 240 0 0 {name=l88 lab=LEB}
+C {devices/lab_pin.sym} 2220 210 0 0 {name=l89 lab=SNB}
+C {devices/lab_pin.sym} 2220 270 0 0 {name=l90 lab=DA}
+C {devices/lab_pin.sym} 2220 240 0 0 {name=l91 lab=VSS}
+T {output clear, mirror for SNB} 2260 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 360 0 0 {name=MDB l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2180 360 0 0 {name=l92 lab=OLEB}
+C {devices/lab_pin.sym} 2220 330 0 0 {name=l93 lab=DA}
+C {devices/lab_pin.sym} 2220 390 0 0 {name=l94 lab=VSS}
+C {devices/lab_pin.sym} 2220 360 0 0 {name=l95 lab=VSS}
+T {output clear, mirror} 2260 350 0 0 0.2 0.2 {}

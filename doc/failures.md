@@ -28,4 +28,12 @@ The march, power and standby decks held every cell state with .ic and asked ngsp
 
 ## Every mc sample failed its operating point
 
-With the VREF reservoir as the kit's MIM capacitor, every mc run with samples stopped at "Transient op failed". Sign-off loads the kit's capacitor mismatch library for samples, and its mismatch term for cap_cmim gave a nan operating point for the whole deck; the same deck converged with the capacitor's mismatch off or with an ideal capacitor (our own debug decks at tt, schematic). The reservoir is a 2.4 pF bulk capacitor on a 5 kOhm reference path, whose few-percent mismatch moves no figure of the read, so its own mismatch is now off (mm_ok=0) while every transistor keeps its mismatch. The drift and whole-macro benches run without samples and use the capacitor as it is.
+With the VREF reservoir as the kit's MIM capacitor, every mc run with samples stopped at "Transient op failed". Sign-off loads the kit's capacitor mismatch library for samples, and its mismatch term for cap_cmim gave a nan operating point for the whole deck; the same deck converged with the capacitor's mismatch off or with an ideal capacitor (our own debug decks at tt, schematic). The reservoir is a 2.4 pF bulk capacitor on a 5 kOhm reference path, whose few-percent mismatch moves no figure of the read, so its own mismatch is now off (mm_ok=0) while every transistor keeps its mismatch.
+
+The next run, `signoff sim signoff/kersa.toml mc --corner ss` (schematic, 201 runs), still lost 7 of the 100 samples at -40 C: gmin and source stepping failed and the transient operating point either stopped or left the periphery stuck, so no read happened. The same seven decks converged when started from the cell states with `uic`. mc now starts as the whole-macro benches do, from the cell states with VREF, the reservoir's inner node, the bitlines and DL-DLB at half VDD, and one reset cycle and an unmeasured access settle the periphery before read A. Sample 1 read its split within 2.4 mV and its access time within 1 ps of the run from an operating point. A first try set VREF alone: the reservoir's inner node started at 0 V and its 55 mOhm series resistor pulled VREF down with it, which cost 20 mV of split, so the inner node is now set too. The whole-macro benches had the same gap and set it as well.
+
+## Sense offset followed the previous decision
+
+The same 200 samples gave an offset of -27 mV in 87 samples and -3 mV in 106, and nothing between. With DL-DLB forced to fixed values, sample 39 tripped between -27 and -21 mV, yet its search had gone on reading 0 at -12 and -6 mV once its second step had read 0 (our own decks from that run, ss, -40 C). The sense latch carried about 20 mV of memory toward its last decision. Its source was in kersa_dout: the head and foot that keep the output inverters off in standby also left the inverter outputs floating at the last read's levels, and when LE turned the inverters on again, those outputs swung and kicked SP and SN through their gate-drain capacitance toward the old data. A longer latch reset in the search (2.5 ns instead of 0.7 ns) changed nothing, which ruled out the latch itself.
+
+Each inverter output now has a long, weak pull-down of two devices in series, on only while LE is low and OLE is closed, so both outputs start every read low and their swing is the same on both sides. The four samples rerun gave -9 to 3 mV, and `signoff sim signoff/kersa.toml mc --corner ss --samples 8` gave -9 to 3 mV with a sigma of 5.5 mV (schematic). A read after opposite data carried the same memory, so the margins of both reads rose by about 20 mV.
