@@ -97,8 +97,9 @@ proc deck {folder group rows end reads} {
     lappend lines ".include $root/spice/$block.sp"
   }
   # A relative tolerance of 1e-3 halves the timepoints of the header's 1e-4,
-  # which a functional bench does not need (see the benchmark notes).
-  lappend lines ".options trtol=1 reltol=1e-3" ""
+  # which a functional bench does not need, and the KLU solver takes a tenth
+  # off each timepoint of the whole macro (see the benchmark notes).
+  lappend lines ".options trtol=1 reltol=1e-3 klu" ""
   lappend lines "vdd vdd 0 $vdd" "vhalf half 0 [expr {$vdd / 2.0}]" "rref half vref 5k"
   lappend lines "Xseq vdd 0 eqi wlen sei saeni olei weni ra0 ra1 ra2 ra3 ca0 ca1 d0 d1 d2 d3 kersa_harness"
   lappend lines "+ supply=$vdd vectors=\"[file join $folder march.vec]\" image=\"[file join $root build cosim kersa_seq.vvp]\""

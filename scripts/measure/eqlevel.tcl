@@ -44,10 +44,51 @@ proc eqlevel::falls {time values half} {
 # through VDD/2, as a fraction of VDD. We report the level farthest from
 # 0.5 over every fall and every pair, and beside it the largest split
 # between BL and BLB at those instants.
+# Times where values rise through the threshold
+proc eqlevel::rises {time values threshold} {
+  set rises {}
+  set lastTime [lindex $time 0]
+  set last [lindex $values 0]
+  foreach t [lrange $time 1 end] value [lrange $values 1 end] {
+    if {$last < $threshold && $value >= $threshold} {
+      lappend rises [expr {$lastTime + ($t - $lastTime) * ($threshold - $last) / ($value - $last)}]
+    }
+    set lastTime $t
+    set last $value
+  }
+  return $rises
+}
+
+# End of each equalize: its fall of EQ, or the first word line rise through
+# 10% VDD after EQ last rose, where the read's cell takes the bitlines over
+proc eqlevel::ends {falls rises opens start} {
+  set ends {}
+  set early 0
+  foreach fall $falls {
+    set begin $start
+    foreach rise $rises {
+      if {$rise < $fall} {
+        set begin $rise
+      }
+    }
+    set end $fall
+    foreach open $opens {
+      if {$open > $begin && $open < $end} {
+        set end $open
+      }
+    }
+    if {$end < $fall} {
+      incr early
+    }
+    lappend ends $end
+  }
+  return [list $ends $early]
+}
+
 wave::main eqlevel {
-  lassign [wave::options $argv {--vdd --eq}] options files
+  lassign [wave::options $argv {--vdd --eq --wl}] options files
   if {[llength $files] != 1} {
-    error "usage: eqlevel.tcl FILE \[--vdd VOLTS\] \[--eq NODE\]"
+    error "usage: eqlevel.tcl FILE \[--vdd VOLTS\] \[--eq NODE\] \[--wl NODE\]"
   }
   set file [lindex $files 0]
   set vdd [wave::supply [expr {[dict exists $options --vdd] ? [dict get $options --vdd] : ""}]]
@@ -66,10 +107,18 @@ wave::main eqlevel {
   if {![llength $falls]} {
     error "$file: $eq never falls through [expr {$vdd / 2.0}] V, so no equalize ends"
   }
+  set ends $falls
+  set early 0
+  if {[dict exists $options --wl]} {
+    set wl [wave::column $data [wave::vector [dict get $options --wl]] $file]
+    set rises [eqlevel::rises $time $control [expr {$vdd / 2.0}]]
+    set opens [eqlevel::rises $time $wl [expr {0.1 * $vdd}]]
+    lassign [eqlevel::ends $falls $rises $opens [lindex $time 0]] ends early
+  }
 
   set worst 0.5
   set residual 0.0
-  foreach t $falls {
+  foreach t $ends {
     foreach {true complement} $pairs {
       set high [wave::at $time [dict get $data $true] $t]
       set low [wave::at $time [dict get $data $complement] $t]
@@ -80,5 +129,6 @@ wave::main eqlevel {
       set residual [expr {max($residual, abs($high - $low))}]
     }
   }
-  list eq_level_frac $worst eq_residual_mv [expr {1e3 * $residual}] eq_falls [llength $falls]
+  list eq_level_frac $worst eq_residual_mv [expr {1e3 * $residual}] eq_falls [llength $falls] \
+      eq_ends_at_wl $early
 }

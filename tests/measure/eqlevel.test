@@ -87,6 +87,46 @@ test eqlevel-6 {hierarchical pairs, capitals and a named EQ} -body {
   measure::near [measure::run eqlevel.tcl $file --vdd 1.2 --eq xctrl.eq] eq_level_frac 0.375 1e-6
 } -result ok
 
+# Word line opening inside an equalize
+# WL rises through 0.12 V at 2.72, 7.72 and 12.72 ns, before each fall of EQ,
+# and BL drops from 0.55 to 0.35 V just after it, so the fall of EQ sees the
+# read's own split.
+set wlEarly {0 0 2.7e-9 0 2.9e-9 1.2 3.5e-9 1.2 3.6e-9 0 7.7e-9 0 7.9e-9 1.2
+  8.5e-9 1.2 8.6e-9 0 12.7e-9 0 12.9e-9 1.2 13.5e-9 1.2 13.6e-9 0}
+set blEarly {0 0.55 2.75e-9 0.55 2.85e-9 0.35 5.2e-9 0.35 5.3e-9 0.55 7.75e-9 0.55
+  7.85e-9 0.35 10.2e-9 0.35 10.3e-9 0.55 12.75e-9 0.55 12.85e-9 0.35}
+
+test eqlevel-15 {a word line that opens before EQ falls ends the equalize} -body {
+  set file [measure::transient early.dat 15e-9 0.05e-9 [list v(eq) $eqWave \
+      v(wl0) $wlEarly v(bl0) $blEarly v(blb0) {0 0.55}]]
+  set result [measure::run eqlevel.tcl $file --vdd 1.2 --wl wl0]
+  list [measure::near $result eq_level_frac [expr {0.55 / 1.2}] 1e-6] \
+      [measure::near $result eq_residual_mv 0 1e-3] [measure::figure $result eq_ends_at_wl] \
+      [measure::figure $result eq_falls]
+} -result {ok ok 3 3}
+
+test eqlevel-16 {without a word line the same file is judged at the falls of EQ} -body {
+  set file [measure::transient earlyeq.dat 15e-9 0.05e-9 [list v(eq) $eqWave \
+      v(wl0) $wlEarly v(bl0) $blEarly v(blb0) {0 0.55}]]
+  set result [measure::run eqlevel.tcl $file --vdd 1.2]
+  list [measure::near $result eq_level_frac [expr {0.45 / 1.2}] 1e-6] \
+      [measure::near $result eq_residual_mv 200 1e-3] [measure::figure $result eq_ends_at_wl]
+} -result {ok ok 0}
+
+# WL rises through 0.12 V at 3.32, 8.32 and 13.32 ns, after each fall of EQ,
+# and BL drops to 0.45 V between the fall and the word line.
+test eqlevel-17 {a word line that opens after EQ falls leaves the end at the fall} -body {
+  set wl {0 0 3.3e-9 0 3.5e-9 1.2 4.5e-9 1.2 4.6e-9 0 8.3e-9 0 8.5e-9 1.2 9.5e-9 1.2
+    9.6e-9 0 13.3e-9 0 13.5e-9 1.2 14.5e-9 1.2 14.6e-9 0}
+  set bl {0 0.55 3.15e-9 0.55 3.25e-9 0.45 5.2e-9 0.45 5.3e-9 0.55 8.15e-9 0.55
+    8.25e-9 0.45 10.2e-9 0.45 10.3e-9 0.55 13.15e-9 0.55 13.25e-9 0.45}
+  set file [measure::transient late.dat 15e-9 0.05e-9 [list v(eq) $eqWave \
+      v(wl0) $wl v(bl0) $bl v(blb0) {0 0.55}]]
+  set result [measure::run eqlevel.tcl $file --vdd 1.2 --wl wl0]
+  list [measure::near $result eq_level_frac [expr {0.55 / 1.2}] 1e-6] \
+      [measure::near $result eq_residual_mv 0 1e-3] [measure::figure $result eq_ends_at_wl]
+} -result {ok ok 0}
+
 # Bad input
 test eqlevel-7 {an EQ that never falls fails} -body {
   set file [measure::transient high.dat 10e-9 0.1e-9 {
@@ -129,6 +169,11 @@ test eqlevel-12 {a missing supply fails} -setup {
 
 test eqlevel-13 {a missing file fails} -body {
   measure::fails [measure::run eqlevel.tcl [file join [temporaryDirectory] absent.dat] --vdd 1.2] {*cannot read*}
+} -result ok
+
+test eqlevel-18 {a named word line missing from the file fails} -body {
+  set file [equalize nowl.dat {{v(bl0) v(blb0) {{0.6 0.6} {0.6 0.6} {0.6 0.6}}}}]
+  measure::fails [measure::run eqlevel.tcl $file --vdd 1.2 --wl wl3] {*no column v(wl3)*}
 } -result ok
 
 test eqlevel-14 {a garbled file fails} -body {
