@@ -37,3 +37,9 @@ The next run, `signoff sim signoff/kersa.toml mc --corner ss` (schematic, 201 ru
 The same 200 samples gave an offset of -27 mV in 87 samples and -3 mV in 106, and nothing between. With DL-DLB forced to fixed values, sample 39 tripped between -27 and -21 mV, yet its search had gone on reading 0 at -12 and -6 mV once its second step had read 0 (our own decks from that run, ss, -40 C). The sense latch carried about 20 mV of memory toward its last decision. Its source was in kersa_dout: the head and foot that keep the output inverters off in standby also left the inverter outputs floating at the last read's levels, and when LE turned the inverters on again, those outputs swung and kicked SP and SN through their gate-drain capacitance toward the old data. A longer latch reset in the search (2.5 ns instead of 0.7 ns) changed nothing, which ruled out the latch itself.
 
 Each inverter output now has a long, weak pull-down of two devices in series, on only while LE is low and OLE is closed, so both outputs start every read low and their swing is the same on both sides. The four samples rerun gave -9 to 3 mV, and `signoff sim signoff/kersa.toml mc --corner ss --samples 8` gave -9 to 3 mV with a sigma of 5.5 mV (schematic). A read after opposite data carried the same memory, so the margins of both reads rose by about 20 mV.
+
+## Equalized level read at the fall of EQ held the read's own signal
+
+The first drift run at ss (`signoff sim signoff/kersa.toml drift --corner ss`, schematic) read an equalized level of 0.28 VDD and a BL-BLB residual of 236 mV, both taken where EQ falls through half VDD. Half a nanosecond earlier every pair stood at 0.43 to 0.47 VDD with no residual, and the level held there over all 100 reads. The word line rises about 0.4 ns before EQ falls, so by the fall the 16 cells of the accessed row had already pulled their low bitlines down: the figure was the read, not the equalize.
+
+The level is now taken where the equalize ends, at EQ's fall or where the read's word line reaches 10% of VDD if that comes first, the same point as mc's residual; `eqlevel.tcl --wl` does this and its tcltest tests cover both orders. The next run gave 0.560 VDD at worst, with all 100 equalizes ended by the word line and a residual under 0.001 mV. The overlap itself stays open in the pending list: an interlock that holds the word line until EQ has fallen would start every write later, and the write margin at ss, 105 C is about 0.7 ns.
