@@ -33,13 +33,13 @@ C {devices/lab_pin.sym} 620 90 0 0 {name=l19 lab=QB}
 C {devices/lab_pin.sym} 620 150 0 0 {name=l20 lab=VSS}
 C {devices/lab_pin.sym} 620 120 0 0 {name=l21 lab=VSS}
 T {pull-down, mirror of MNL} 660 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 280 0 0 {name=MAL l=0.30u w=0.20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 280 0 0 {name=MAL l=0.20u w=0.20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 180 280 0 0 {name=l22 lab=WL}
 C {devices/lab_pin.sym} 220 250 0 0 {name=l23 lab=BL}
 C {devices/lab_pin.sym} 220 310 0 0 {name=l24 lab=Q}
 C {devices/lab_pin.sym} 220 280 0 0 {name=l25 lab=VSS}
-T {access, 0.2/0.3 um: weak for read stability and matching, still writes at ff 105 C} 260 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 280 0 0 {name=MAR l=0.30u w=0.20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {access, 0.2/0.2 um: weak enough for read stability at a 0.35 VDD bitline at fs, strong enough to write against the pull-up at ff, 105 C, where 0.3 um long failed} 260 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 280 0 0 {name=MAR l=0.20u w=0.20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 580 280 0 0 {name=l26 lab=WL}
 C {devices/lab_pin.sym} 620 250 0 0 {name=l27 lab=BLB}
 C {devices/lab_pin.sym} 620 310 0 0 {name=l28 lab=QB}

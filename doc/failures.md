@@ -43,3 +43,9 @@ Each inverter output now has a long, weak pull-down of two devices in series, on
 The first drift run at ss (`signoff sim signoff/kersa.toml drift --corner ss`, schematic) read an equalized level of 0.28 VDD and a BL-BLB residual of 236 mV, both taken where EQ falls through half VDD. Half a nanosecond earlier every pair stood at 0.43 to 0.47 VDD with no residual, and the level held there over all 100 reads. The word line rises about 0.4 ns before EQ falls, so by the fall the 16 cells of the accessed row had already pulled their low bitlines down: the figure was the read, not the equalize.
 
 The level is now taken where the equalize ends, at EQ's fall or where the read's word line reaches 10% of VDD if that comes first, the same point as mc's residual; `eqlevel.tcl --wl` does this and its tcltest tests cover both orders. The next run gave 0.560 VDD at worst, with all 100 equalizes ended by the word line and a residual under 0.001 mV. The overlap itself stays open in the pending list: an interlock that holds the word line until EQ has fallen would start every write later, and the write margin at ss, 105 C is about 0.7 ns.
+
+## Writes failed at ff
+
+The CI run of 2026-12-25 read 256 of the 512 bits of the march at ff, 1.32 V, 105 C (schematic), and 512 at tt and ss: every read of the first pattern returned the cell's starting value, and the second pattern read correctly only because the cells already held it. A 40 ns run of the same deck showed the first write drive BL to 0.13 V while the cell's 1 node fell only to 0.96 V; the pull-up (0.35/0.13 um) beat the access device (0.20/0.30 um), which had been made long for read stability and matching. At sf, -40 C the same write flipped the cell.
+
+Two changes were tried on that 40 ns deck, and both flipped the cell at ff. A pull-up 0.25 um long cut the read noise margin at fs to 51.6 mV mean with sigma/mean 0.254, which misses its row (`signoff sim signoff/kersa.toml rnm --corner fs`, 100 samples). An access device 0.20 um long kept every corner's read noise margin within its row, fs being the least at 106.1 mV mean and sigma/mean 0.134, and still flipped the cell at sf; the cell now has it. `signoff sim signoff/kersa.toml mc --corner ss --samples 8` then gave a write margin of 0.78 to 1.03 ns, from 0.66 to 0.99 ns before, and the same read margins.
