@@ -42,7 +42,7 @@ Each inverter output now has a long, weak pull-down of two devices in series, on
 
 The first drift run at ss (`signoff sim signoff/kersa.toml drift --corner ss`, schematic) read an equalized level of 0.28 VDD and a BL-BLB residual of 236 mV, both taken where EQ falls through half VDD. Half a nanosecond earlier every pair stood at 0.43 to 0.47 VDD with no residual, and the level held there over all 100 reads. The word line rises about 0.4 ns before EQ falls, so by the fall the 16 cells of the accessed row had already pulled their low bitlines down: the figure was the read, not the equalize.
 
-The level is now taken where the equalize ends, at EQ's fall or where the read's word line reaches 10% of VDD if that comes first, the same point as mc's residual; `eqlevel.tcl --wl` does this and its tcltest tests cover both orders. The next run gave 0.560 VDD at worst, with all 100 equalizes ended by the word line and a residual under 0.001 mV. The overlap itself stays open in the pending list: an interlock that holds the word line until EQ has fallen would start every write later, and the write margin at ss, 105 C is about 0.7 ns.
+The level is now taken where the equalize ends, at EQ's fall or where the read's word line reaches 10% of VDD if that comes first, the same point as mc's residual; `eqlevel.tcl --wl` does this and its tcltest tests cover both orders. The next run gave 0.560 VDD at worst, with all 100 equalizes ended by the word line and a residual under 0.001 mV. The overlap itself stays open in the pending list: an interlock that holds the word line until EQ has fallen would start every write later, and the write margin at ss, 105 C is about 0.8 ns.
 
 ## Writes failed at ff
 
