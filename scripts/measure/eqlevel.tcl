@@ -25,38 +25,20 @@ proc eqlevel::pairs {data file} {
   return $pairs
 }
 
-# Times where the signal falls through half the supply
-proc eqlevel::falls {time values half} {
-  set falls {}
+# Times where the signal crosses the threshold, falling for a sign of -1 and
+# rising for +1
+proc eqlevel::crossings {time values threshold sign} {
+  set crossings {}
   set lastTime [lindex $time 0]
   set last [lindex $values 0]
   foreach t [lrange $time 1 end] value [lrange $values 1 end] {
-    if {$last > $half && $value <= $half} {
-      lappend falls [expr {$lastTime + ($t - $lastTime) * ($last - $half) / ($last - $value)}]
+    if {$sign * ($threshold - $last) > 0 && $sign * ($value - $threshold) >= 0} {
+      lappend crossings [expr {$lastTime + ($t - $lastTime) * ($threshold - $last) / ($value - $last)}]
     }
     set lastTime $t
     set last $value
   }
-  return $falls
-}
-
-# The level of a pair is the mean of BL and BLB at the instant EQ falls
-# through VDD/2, as a fraction of VDD. We report the level farthest from
-# 0.5 over every fall and every pair, and beside it the largest split
-# between BL and BLB at those instants.
-# Times where values rise through the threshold
-proc eqlevel::rises {time values threshold} {
-  set rises {}
-  set lastTime [lindex $time 0]
-  set last [lindex $values 0]
-  foreach t [lrange $time 1 end] value [lrange $values 1 end] {
-    if {$last < $threshold && $value >= $threshold} {
-      lappend rises [expr {$lastTime + ($t - $lastTime) * ($threshold - $last) / ($value - $last)}]
-    }
-    set lastTime $t
-    set last $value
-  }
-  return $rises
+  return $crossings
 }
 
 # End of each equalize: its fall of EQ, or the first word line rise through
@@ -85,6 +67,10 @@ proc eqlevel::ends {falls rises opens start} {
   return [list $ends $early]
 }
 
+# The level of a pair is the mean of BL and BLB at the end of each
+# equalize, as a fraction of VDD. We report the level farthest from 0.5
+# over every equalize and every pair, and beside it the largest split
+# between BL and BLB at those instants.
 wave::main eqlevel {
   lassign [wave::options $argv {--vdd --eq --wl}] options files
   if {[llength $files] != 1} {
@@ -103,7 +89,7 @@ wave::main eqlevel {
   set control [wave::column $data $eq $file]
   set pairs [eqlevel::pairs $data $file]
 
-  set falls [eqlevel::falls $time $control [expr {$vdd / 2.0}]]
+  set falls [eqlevel::crossings $time $control [expr {$vdd / 2.0}] -1]
   if {![llength $falls]} {
     error "$file: $eq never falls through [expr {$vdd / 2.0}] V, so no equalize ends"
   }
@@ -111,8 +97,8 @@ wave::main eqlevel {
   set early 0
   if {[dict exists $options --wl]} {
     set wl [wave::column $data [wave::vector [dict get $options --wl]] $file]
-    set rises [eqlevel::rises $time $control [expr {$vdd / 2.0}]]
-    set opens [eqlevel::rises $time $wl [expr {0.1 * $vdd}]]
+    set rises [eqlevel::crossings $time $control [expr {$vdd / 2.0}] 1]
+    set opens [eqlevel::crossings $time $wl [expr {0.1 * $vdd}] 1]
     lassign [eqlevel::ends $falls $rises $opens [lindex $time 0]] ends early
   }
 
