@@ -81,7 +81,9 @@ Findings of the design review
      - Standby at ff, 1.32 V, 105 C, where minimum cells alone leak about
        1.1 uA.
      - misses standby_current (stretch)
-     - Longer channels in the cell pull-ups and the static drivers.
+     - One device of each static gate and driver is 0.2 um long. The cell
+       keeps 0.13 um pull-ups, as a 0.25 um pull-up cost read noise margin
+       at fs, and standby reads 3.46 uA in CI (open in the pending list).
      - ``benches/standby.sp``
    * - 9
      - Clock-referenced figures at ss, with the sequencer switching at the

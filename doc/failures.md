@@ -46,6 +46,6 @@ The level is now taken where the equalize ends, at EQ's fall or where the read's
 
 ## Writes failed at ff
 
-The CI run of 2026-12-25 read 256 of the 512 bits of the march at ff, 1.32 V, 105 C (schematic), and 512 at tt and ss: every read of the first pattern returned the cell's starting value, and the second pattern read correctly only because the cells already held it. A 40 ns run of the same deck showed the first write drive BL to 0.13 V while the cell's 1 node fell only to 0.96 V; the pull-up (0.35/0.13 um) beat the access device (0.20/0.30 um), which had been made long for read stability and matching. At sf, -40 C the same write flipped the cell.
+The CI run of 2026-12-25 read 256 of the 512 bits of the march at ff, 1.32 V, 105 C (schematic), and 512 at tt, ss, sf and fs: every read of the first pattern returned the cell's starting value, and the second pattern read correctly only because the cells already held it. A 40 ns run of the same deck showed the first write drive BL to 0.13 V while the cell's 1 node fell only to 0.96 V; the pull-up (0.35/0.13 um) beat the access device (0.20/0.30 um), which had been made long for read stability and matching. At sf, -40 C the same write flipped the cell. The cell's earlier write check, which found a 0.48 ns flip at ff, 105 C, had driven BL through a 1 kOhm path in our own deck rather than through the write driver and column mux.
 
 Two changes were tried on that 40 ns deck, and both flipped the cell at ff. A pull-up 0.25 um long cut the read noise margin at fs to 51.6 mV mean with sigma/mean 0.254, which misses its row (`signoff sim signoff/kersa.toml rnm --corner fs`, 100 samples). An access device 0.20 um long kept every corner's read noise margin within its row, fs being the least at 106.1 mV mean and sigma/mean 0.134, and still flipped the cell at sf; the cell now has it. `signoff sim signoff/kersa.toml mc --corner ss --samples 8` then gave a write margin of 0.78 to 1.03 ns, from 0.66 to 0.99 ns before, and the same read margins.
