@@ -13,8 +13,4 @@ Xmux BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 DL DLB CS0 CS1 CS2 CS3 CSB0 CSB1 CSB2 C
 Xwdrv DL DLB D WEN WENB VDD VSS kersa_wdrv
 Xsa DL DLB SE SEB LE LEB RST RSTB SP SN VDD VSS kersa_sa
 Xdout SP SN LE LEB OLE OLEB DOUT VDD VSS kersa_dout
-
-* latch node wiring
-CSP SP VSS 2f
-CSN SN VSS 2f
 .ends

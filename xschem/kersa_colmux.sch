@@ -134,11 +134,3 @@ C {devices/lab_pin.sym} 220 670 0 0 {name=l92 lab=DL}
 C {devices/lab_pin.sym} 220 610 0 0 {name=l93 lab=DLB}
 C {devices/lab_pin.sym} 220 640 0 0 {name=l94 lab=VDD}
 T {DL-DLB equalizer p} 260 630 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 520 0 0 {name=CDL m=1 value=4f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 600 490 0 0 {name=l95 lab=DL}
-C {devices/lab_pin.sym} 600 550 0 0 {name=l96 lab=VSS}
-T {DL wire estimate} 640 510 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 640 0 0 {name=CDLB m=1 value=4f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 600 610 0 0 {name=l97 lab=DLB}
-C {devices/lab_pin.sym} 600 670 0 0 {name=l98 lab=VSS}
-T {DLB wire estimate} 640 630 0 0 0.2 0.2 {}
