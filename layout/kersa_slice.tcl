@@ -1,10 +1,8 @@
-# KERSA output-bit slice: kit device generators and wiring by coordinates
-#
-# Rows run left to right with vertical poly. Gates connect upwards and sources
-# and drains downwards, through Metal2 stubs to Metal3 tracks in the channels
-# between rows. Metal4 carries the nets that span rows (DL, DLB, SP, SN and the
-# dout nodes) and Metal5 the control lines from the far side, so a tap is a via
-# stack wherever a line meets its track. All sizes are in um.
+# KERSA output-bit slice, in um
+
+# Gates connect upwards and drains and sources downwards, on Metal2 stubs to
+# Metal3 tracks between the rows. Metal4 carries the nets that span rows and
+# Metal5 the control lines from the far side.
 
 # Start from an empty cell: Magic would otherwise read the last build and draw over it.
 file delete -force kersa_slice.mag
