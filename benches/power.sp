@@ -10,9 +10,11 @@
 .options trtol=1
 
 * supplies and reference
-* The macro, the sequencer and its buffers share vdd. The output loads have
-* their own supply, because they belong to the user.
+* The macro and the sequencer with its buffers have sources of their own, so
+* each can be held to its budget. The output loads have their own supply,
+* because they belong to the user.
 vdd vdd 0 {vdd}
+vseq vseq 0 {vdd}
 vload vload 0 {vdd}
 vhalf half 0 {vdd/2}
 vref_meter half refin 0
@@ -27,23 +29,23 @@ abridge [clk4_d rst_n_d ce_d we_d a0_d a1_d a2_d a3_d a4_d a5_d din0_d din1_d di
 
 * sequencer and its output buffers
 Xseq clk4 rst_n ce we a0 a1 a2 a3 a4 a5 din0 din1 din2 din3
-+ eq wlen se saen ole wen cyc ra0 ra1 ra2 ra3 ca0 ca1 d0 d1 d2 d3 vdd 0 kersa_seq
-Xbeq eqi eq vdd 0 sg13g2_buf_2
-Xbwlen wleni wlen vdd 0 sg13g2_buf_2
-Xbse sei se vdd 0 sg13g2_buf_2
-Xbsaen saeni saen vdd 0 sg13g2_buf_2
-Xbole olei ole vdd 0 sg13g2_buf_2
-Xbwen weni wen vdd 0 sg13g2_buf_2
-Xbra0 rai0 ra0 vdd 0 sg13g2_buf_2
-Xbra1 rai1 ra1 vdd 0 sg13g2_buf_2
-Xbra2 rai2 ra2 vdd 0 sg13g2_buf_2
-Xbra3 rai3 ra3 vdd 0 sg13g2_buf_2
-Xbca0 cai0 ca0 vdd 0 sg13g2_buf_2
-Xbca1 cai1 ca1 vdd 0 sg13g2_buf_2
-Xbd0 di0 d0 vdd 0 sg13g2_buf_2
-Xbd1 di1 d1 vdd 0 sg13g2_buf_2
-Xbd2 di2 d2 vdd 0 sg13g2_buf_2
-Xbd3 di3 d3 vdd 0 sg13g2_buf_2
++ eq wlen se saen ole wen cyc ra0 ra1 ra2 ra3 ca0 ca1 d0 d1 d2 d3 vseq 0 kersa_seq
+Xbeq eqi eq vseq 0 sg13g2_buf_2
+Xbwlen wleni wlen vseq 0 sg13g2_buf_2
+Xbse sei se vseq 0 sg13g2_buf_2
+Xbsaen saeni saen vseq 0 sg13g2_buf_2
+Xbole olei ole vseq 0 sg13g2_buf_2
+Xbwen weni wen vseq 0 sg13g2_buf_2
+Xbra0 rai0 ra0 vseq 0 sg13g2_buf_2
+Xbra1 rai1 ra1 vseq 0 sg13g2_buf_2
+Xbra2 rai2 ra2 vseq 0 sg13g2_buf_2
+Xbra3 rai3 ra3 vseq 0 sg13g2_buf_2
+Xbca0 cai0 ca0 vseq 0 sg13g2_buf_2
+Xbca1 cai1 ca1 vseq 0 sg13g2_buf_2
+Xbd0 di0 d0 vseq 0 sg13g2_buf_2
+Xbd1 di1 d1 vseq 0 sg13g2_buf_2
+Xbd2 di2 d2 vseq 0 sg13g2_buf_2
+Xbd3 di3 d3 vseq 0 sg13g2_buf_2
 
 * macro
 Xmacro eqi wleni sei saeni olei weni rai0 rai1 rai2 rai3 cai0 cai1 di0 di1 di2 di3
@@ -69,16 +71,19 @@ cdout3 dout3 0 10f
 
 * The eight accesses run from 12.5 to 92.5 ns.
 .control
-save vdd#branch vref_meter#branch dout0
+save vdd#branch vseq#branch vref_meter#branch dout0
 * The whole macro's operating point with the cell states held stalls in gmin
 * stepping, so the run starts from the states alone and the reset cycle
 * settles the periphery.
 tran 100p 92.5n uic
-meas tran idd_avg avg vdd#branch from=12.5n to=92.5n
+meas tran idd_macro avg vdd#branch from=12.5n to=92.5n
+meas tran idd_seq avg vseq#branch from=12.5n to=92.5n
 meas tran iref_avg avg vref_meter#branch from=12.5n to=92.5n
-let idd_avg_ua = -1e6 * idd_avg
+let idd_macro_ua = -1e6 * idd_macro
+let idd_seq_ua = -1e6 * idd_seq
+let idd_avg_ua = idd_macro_ua + idd_seq_ua
 let iref_avg_ua = 1e6 * abs(iref_avg)
 let timepoints = length(time)
-print idd_avg_ua iref_avg_ua timepoints
+print idd_avg_ua idd_macro_ua idd_seq_ua iref_avg_ua timepoints
 .endc
 .end
