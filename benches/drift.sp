@@ -1,4 +1,4 @@
-* KERSA drift: 100 back-to-back reads of word 0 on all 32 bitlines
+* KERSA drift: 100 back-to-back reads of word 0 on all 32 bitlines, and one more
 * vdd comes from the sign-off header of each corner
 
 .include $ROOT/spice/kersa_harness.sp
@@ -18,10 +18,10 @@ rref half vref 5k
 Xreservoir vref 0 cap_cmim w=40u l=40u
 
 * sequencer, control and decode
-Xseq vdd 0 eqi wlen sei saeni olei weni ra0 ra1 ra2 ra3 ca0 ca1 d0 d1 d2 d3 kersa_harness
+Xseq vdd 0 eqi wleni sei saeni olei weni ra0 ra1 ra2 ra3 ca0 ca1 d0 d1 d2 d3 kersa_harness
 + supply={vdd} vectors="$ROOT/build/stim/drift.vec" image="$ROOT/build/cosim/kersa_seq.vvp"
-Xctrl eqi sei saeni olei weni ca0 ca1 equ eqb se seb le leb rst rstb ole oleb wen wenb
-+ cs0 cs1 cs2 cs3 csb0 csb1 csb2 csb3 vdd 0 kersa_ctrl
+Xctrl eqi wleni sei saeni olei weni ca0 ca1 equ eqb wlen se seb le leb rst rstb ole oleb
++ wen wenb cs0 cs1 cs2 cs3 csb0 csb1 csb2 csb3 vdd 0 kersa_ctrl
 Xrowdec ra0 ra1 ra2 ra3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + vdd 0 kersa_rowdec
 
@@ -142,11 +142,22 @@ cwl15 wl15 0 25f
 .ic v(xr9c0.q)={vdd} v(xr9c0.qb)=0 v(xr10c0.q)=0 v(xr10c0.qb)={vdd} v(xr11c0.q)={vdd} v(xr11c0.qb)=0 v(xr12c0.q)=0 v(xr12c0.qb)={vdd}
 .ic v(xr13c0.q)={vdd} v(xr13c0.qb)=0 v(xr14c0.q)=0 v(xr14c0.qb)={vdd} v(xr15c0.q)={vdd} v(xr15c0.qb)=0
 
+* equalized start
+* The sequencer's outputs stay low until the first CLK4 edge applies its
+* reset, so the operating point is solved with EQ off. Without these the
+* bitlines float at their leakage levels there (up to 0.84 VDD at sf, -40 C)
+* and the first equalize shares that charge into the reservoir.
+.ic v(vref)={vdd/2} v(xreservoir.1)={vdd/2}
+.ic v(bl0)={vdd/2} v(bl1)={vdd/2} v(bl2)={vdd/2} v(bl3)={vdd/2} v(bl4)={vdd/2} v(bl5)={vdd/2} v(bl6)={vdd/2} v(bl7)={vdd/2}
+.ic v(bl8)={vdd/2} v(bl9)={vdd/2} v(bl10)={vdd/2} v(bl11)={vdd/2} v(bl12)={vdd/2} v(bl13)={vdd/2} v(bl14)={vdd/2} v(bl15)={vdd/2}
+.ic v(blb0)={vdd/2} v(blb1)={vdd/2} v(blb2)={vdd/2} v(blb3)={vdd/2} v(blb4)={vdd/2} v(blb5)={vdd/2} v(blb6)={vdd/2} v(blb7)={vdd/2}
+.ic v(blb8)={vdd/2} v(blb9)={vdd/2} v(blb10)={vdd/2} v(blb11)={vdd/2} v(blb12)={vdd/2} v(blb13)={vdd/2} v(blb14)={vdd/2} v(blb15)={vdd/2}
+
 .control
 save equ wl0 bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15
 set wr_singlescale
 set wr_vecnames
-tran 200p 1022n
+tran 200p 1032n
 wrdata drift.dat v(equ) v(wl0) v(bl0) v(blb0) v(bl1) v(blb1) v(bl2) v(blb2) v(bl3) v(blb3) v(bl4) v(blb4) v(bl5) v(blb5) v(bl6) v(blb6) v(bl7) v(blb7) v(bl8) v(blb8) v(bl9) v(blb9) v(bl10) v(blb10) v(bl11) v(blb11) v(bl12) v(blb12) v(bl13) v(blb13) v(bl14) v(blb14) v(bl15) v(blb15)
 let timepoints = length(time)
 print timepoints

@@ -22,10 +22,10 @@ rref half vref 5k
 Xreservoir vref 0 cap_cmim w=40u l=40u mm_ok=0
 
 * sequencer, its buffers and the decode
-Xseq vdd 0 eqs wlen ses saens olei weni ra0 ra1 ra2 ra3 ca0 ca1 d0 d1 d2 d3 kersa_harness
+Xseq vdd 0 eqs wleni ses saens olei weni ra0 ra1 ra2 ra3 ca0 ca1 d0 d1 d2 d3 kersa_harness
 + supply={vdd} vectors="$ROOT/build/stim/mc.vec" image="$ROOT/build/cosim/kersa_seq.vvp"
-Xctrl eqi sei saeni olei weni ca0 ca1 equ eqb se seb le leb rst rstb ole oleb wen wenb
-+ cs0 cs1 cs2 cs3 csb0 csb1 csb2 csb3 vdd 0 kersa_ctrl
+Xctrl eqi wleni sei saeni olei weni ca0 ca1 equ eqb wlen se seb le leb rst rstb ole oleb
++ wen wenb cs0 cs1 cs2 cs3 csb0 csb1 csb2 csb3 vdd 0 kersa_ctrl
 Xrowdec ra0 ra1 ra2 ra3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + vdd 0 kersa_rowdec
 
@@ -275,6 +275,18 @@ meas tran ta_one when v(dout)=$&high rise=1 from=62.5n
 meas tran dout_zero find v(dout) at=37.5n
 meas tran dout_one find v(dout) at=67.5n
 
+* EQ below 10% of VDD to the word line at 10%, for read A, the write and read B
+meas tran eqoff_zero when v(equ)=$&wlon fall=1 from=32.5n
+meas tran eqoff_write when v(equ)=$&wlon fall=1 from=42.5n
+meas tran eqoff_one when v(equ)=$&wlon fall=1 from=62.5n
+meas tran wlon_zero when v(wl0)=$&wlon rise=1 from=32.5n
+meas tran wlon_write when v(wl0)=$&wlon rise=1 from=42.5n
+meas tran wlon_one when v(wl0)=$&wlon rise=1 from=62.5n
+let gap = wlon_zero - eqoff_zero
+let gap = gap + (wlon_write - eqoff_write - gap) * (wlon_write - eqoff_write lt gap)
+let gap = gap + (wlon_one - eqoff_one - gap) * (wlon_one - eqoff_one lt gap)
+let eq_wl_gap_ns = 1e9 * gap
+
 let split_mv = -1000 * split_zero
 let split_one_mv = 1000 * split_one
 let offset_mv = 1000 * vsearch
@@ -291,7 +303,7 @@ let residual = residual + (abs(dl_one) - residual) * (abs(dl_one) gt residual)
 let eq_residual_mv = 1000 * residual
 let timepoints = length(time)
 print timepoints
-print split_mv split_one_mv offset_mv margin_mv margin_one_mv t_access_ns read_correct eq_residual_mv
+print split_mv split_one_mv offset_mv margin_mv margin_one_mv t_access_ns read_correct eq_residual_mv eq_wl_gap_ns
 
 * write of 1 into row 0 at 42.5 ns, for the flip script
 linearize v(q) v(qb)

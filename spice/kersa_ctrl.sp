@@ -1,17 +1,31 @@
 * KERSA control: buffered windows, latch and output enables, column selects
 * Every line is driven by a kersa_ctrldrv, LE by a NOR driver. The true line
 * takes two stages and the complement one, so each pair skews by one stage.
-.subckt kersa_ctrl EQI SEI SAENI OLEI WENI CA0 CA1 EQ EQB SE SEB LE LEB RST RSTB OLE OLEB WEN WENB
-+ CS0 CS1 CS2 CS3 CSB0 CSB1 CSB2 CSB3 VDD VSS
+.subckt kersa_ctrl EQI WLENI SEI SAENI OLEI WENI CA0 CA1 EQ EQB WLEN SE SEB LE LEB RST RSTB OLE OLEB
++ WEN WENB CS0 CS1 CS2 CS3 CSB0 CSB1 CSB2 CSB3 VDD VSS
 
 * equalize
-Xeqi EQI EQN VDD VSS kersa_inv
-* EQ and EQB each carry 16 equalizers and four DL-DLB equalizers, about
-* 400 fF, so each takes two drivers in parallel.
-Xeqa EQN EQ VDD VSS kersa_ctrldrv
-Xeqb EQN EQ VDD VSS kersa_ctrldrv
-Xeqba EQI EQB VDD VSS kersa_ctrldrv
-Xeqbb EQI EQB VDD VSS kersa_ctrldrv
+* EQ carries 16 equalizers and four DL-DLB equalizers, about 500 fF. Its fall
+* opens the word line, so EQ takes one fall-skewed driver a slice behind a
+* two-driver first stage, and falls below 10% of VDD about 0.35 ns after its
+* input at ss, -40 C.
+Xeqi0 EQI EQN VDD VSS kersa_ctrldrv
+Xeqi1 EQI EQN VDD VSS kersa_ctrldrv
+Xeq0 EQN EQ VDD VSS kersa_eqdrv
+Xeq1 EQN EQ VDD VSS kersa_eqdrv
+Xeq2 EQN EQ VDD VSS kersa_eqdrv
+Xeq3 EQN EQ VDD VSS kersa_eqdrv
+Xeqb0 EQI EQB VDD VSS kersa_ctrldrv
+Xeqb1 EQI EQB VDD VSS kersa_ctrldrv
+Xeqb2 EQI EQB VDD VSS kersa_ctrldrv
+
+* word line enable
+* WLEN is a NOR of the EQ line itself and WLENI's complement, so no word line
+* rises while the equalizer still holds the bitlines. The NOR trips only once
+* EQ is near its threshold, and the row gate and word-line driver behind it
+* give EQ the rest of its fall.
+Xwleni WLENI WLENB VDD VSS kersa_inv
+Xwlen WLENB EQ WLEN VDD VSS kersa_nor2drv
 
 * sample switches
 * SE takes a driver-sized first stage, as its line carries the LE NOR gate
@@ -71,6 +85,7 @@ Xcsb3 CSP3 CSB3 VDD VSS kersa_ctrldrv
 * control line wiring across four slices
 CEQ EQ VSS 60f
 CEQB EQB VSS 60f
+CWLEN WLEN VSS 20f
 CSE SE VSS 20f
 CSEB SEB VSS 20f
 CLE LE VSS 20f

@@ -1,10 +1,10 @@
 * KERSA macro: 64 x 4 mid-rail SRAM
-.subckt kersa_macro EQI WLEN SEI SAENI OLEI WENI RA0 RA1 RA2 RA3 CA0 CA1 D0 D1 D2 D3
+.subckt kersa_macro EQI WLENI SEI SAENI OLEI WENI RA0 RA1 RA2 RA3 CA0 CA1 D0 D1 D2 D3
 + DOUT0 DOUT1 DOUT2 DOUT3 VREF VDD VSS
 
 * control and decode
-Xctrl EQI SEI SAENI OLEI WENI CA0 CA1 EQ EQB SE SEB LE LEB RST RSTB OLE OLEB WEN WENB
-+ CS0 CS1 CS2 CS3 CSB0 CSB1 CSB2 CSB3 VDD VSS kersa_ctrl
+Xctrl EQI WLENI SEI SAENI OLEI WENI CA0 CA1 EQ EQB WLEN SE SEB LE LEB RST RSTB OLE OLEB
++ WEN WENB CS0 CS1 CS2 CS3 CSB0 CSB1 CSB2 CSB3 VDD VSS kersa_ctrl
 Xrowdec RA0 RA1 RA2 RA3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + VDD VSS kersa_rowdec
 

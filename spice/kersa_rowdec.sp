@@ -9,12 +9,11 @@ Xcomp1 RA1 RA1B VDD VSS kersa_inv
 Xcomp2 RA2 RA2B VDD VSS kersa_inv
 Xcomp3 RA3 RA3B VDD VSS kersa_inv
 
-* low pair, gated by WLEN; each low line drives four row gates, so two inverters in parallel
-* WLEN sits next to the output in the stack because it is the late input.
-Xlow0 WLEN RA1B RA0B PLB0 VDD VSS kersa_nand3
-Xlow1 WLEN RA1B RA0 PLB1 VDD VSS kersa_nand3
-Xlow2 WLEN RA1 RA0B PLB2 VDD VSS kersa_nand3
-Xlow3 WLEN RA1 RA0 PLB3 VDD VSS kersa_nand3
+* low pair; each low line drives four row gates, so two inverters in parallel
+Xlow0 RA1B RA0B PLB0 VDD VSS kersa_nand2
+Xlow1 RA1B RA0 PLB1 VDD VSS kersa_nand2
+Xlow2 RA1 RA0B PLB2 VDD VSS kersa_nand2
+Xlow3 RA1 RA0 PLB3 VDD VSS kersa_nand2
 Xlowdrv0a PLB0 PL0 VDD VSS kersa_inv
 Xlowdrv0b PLB0 PL0 VDD VSS kersa_inv
 Xlowdrv1a PLB1 PL1 VDD VSS kersa_inv
@@ -45,36 +44,39 @@ CPH2 PH2 VSS 5f
 CPH3 PH3 VSS 5f
 
 * row gates and word-line drivers
-Xrow0 PL0 PH0 WLB0 VDD VSS kersa_nand2
+* WLEN waits for the EQ line in the control block, so it gates the row gates
+* directly, two stages from the word line, while the predecoders settle on the
+* address during equalize. It sits next to the output in each stack.
+Xrow0 WLEN PL0 PH0 WLB0 VDD VSS kersa_nand3
 Xdrv0 WLB0 WL0 VDD VSS kersa_wldrv
-Xrow1 PL1 PH0 WLB1 VDD VSS kersa_nand2
+Xrow1 WLEN PL1 PH0 WLB1 VDD VSS kersa_nand3
 Xdrv1 WLB1 WL1 VDD VSS kersa_wldrv
-Xrow2 PL2 PH0 WLB2 VDD VSS kersa_nand2
+Xrow2 WLEN PL2 PH0 WLB2 VDD VSS kersa_nand3
 Xdrv2 WLB2 WL2 VDD VSS kersa_wldrv
-Xrow3 PL3 PH0 WLB3 VDD VSS kersa_nand2
+Xrow3 WLEN PL3 PH0 WLB3 VDD VSS kersa_nand3
 Xdrv3 WLB3 WL3 VDD VSS kersa_wldrv
-Xrow4 PL0 PH1 WLB4 VDD VSS kersa_nand2
+Xrow4 WLEN PL0 PH1 WLB4 VDD VSS kersa_nand3
 Xdrv4 WLB4 WL4 VDD VSS kersa_wldrv
-Xrow5 PL1 PH1 WLB5 VDD VSS kersa_nand2
+Xrow5 WLEN PL1 PH1 WLB5 VDD VSS kersa_nand3
 Xdrv5 WLB5 WL5 VDD VSS kersa_wldrv
-Xrow6 PL2 PH1 WLB6 VDD VSS kersa_nand2
+Xrow6 WLEN PL2 PH1 WLB6 VDD VSS kersa_nand3
 Xdrv6 WLB6 WL6 VDD VSS kersa_wldrv
-Xrow7 PL3 PH1 WLB7 VDD VSS kersa_nand2
+Xrow7 WLEN PL3 PH1 WLB7 VDD VSS kersa_nand3
 Xdrv7 WLB7 WL7 VDD VSS kersa_wldrv
-Xrow8 PL0 PH2 WLB8 VDD VSS kersa_nand2
+Xrow8 WLEN PL0 PH2 WLB8 VDD VSS kersa_nand3
 Xdrv8 WLB8 WL8 VDD VSS kersa_wldrv
-Xrow9 PL1 PH2 WLB9 VDD VSS kersa_nand2
+Xrow9 WLEN PL1 PH2 WLB9 VDD VSS kersa_nand3
 Xdrv9 WLB9 WL9 VDD VSS kersa_wldrv
-Xrow10 PL2 PH2 WLB10 VDD VSS kersa_nand2
+Xrow10 WLEN PL2 PH2 WLB10 VDD VSS kersa_nand3
 Xdrv10 WLB10 WL10 VDD VSS kersa_wldrv
-Xrow11 PL3 PH2 WLB11 VDD VSS kersa_nand2
+Xrow11 WLEN PL3 PH2 WLB11 VDD VSS kersa_nand3
 Xdrv11 WLB11 WL11 VDD VSS kersa_wldrv
-Xrow12 PL0 PH3 WLB12 VDD VSS kersa_nand2
+Xrow12 WLEN PL0 PH3 WLB12 VDD VSS kersa_nand3
 Xdrv12 WLB12 WL12 VDD VSS kersa_wldrv
-Xrow13 PL1 PH3 WLB13 VDD VSS kersa_nand2
+Xrow13 WLEN PL1 PH3 WLB13 VDD VSS kersa_nand3
 Xdrv13 WLB13 WL13 VDD VSS kersa_wldrv
-Xrow14 PL2 PH3 WLB14 VDD VSS kersa_nand2
+Xrow14 WLEN PL2 PH3 WLB14 VDD VSS kersa_nand3
 Xdrv14 WLB14 WL14 VDD VSS kersa_wldrv
-Xrow15 PL3 PH3 WLB15 VDD VSS kersa_nand2
+Xrow15 WLEN PL3 PH3 WLB15 VDD VSS kersa_nand3
 Xdrv15 WLB15 WL15 VDD VSS kersa_wldrv
 .ends

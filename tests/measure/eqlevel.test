@@ -181,4 +181,77 @@ test eqlevel-14 {a garbled file fails} -body {
   measure::fails [measure::run eqlevel.tcl $file --vdd 1.2] {*line 3: 3 fields*}
 } -result ok
 
+# Reads after a reset cycle
+test eqlevel-19 {only the equalizes after the first read count, with the levels before and after} -body {
+  set file [equalize after.dat {{v(bl0) v(blb0) {{0.50 0.52} {0.66 0.62} {0.60 0.60}}}}]
+  set result [measure::run eqlevel.tcl $file --vdd 1.2 --after 5e-9]
+  list [measure::near $result eq_level_frac [expr {0.64 / 1.2}] 1e-6] \
+      [measure::near $result eq_level_first_frac [expr {0.51 / 1.2}] 1e-6] \
+      [measure::near $result eq_level_last_frac 0.5 1e-6] [measure::figure $result eq_judged]
+} -result {ok ok ok 2}
+
+test eqlevel-20 {the same levels in the other order} -body {
+  set file [equalize afterreversed.dat {{v(bl0) v(blb0) {{0.66 0.62} {0.50 0.52} {0.60 0.60}}}}]
+  set result [measure::run eqlevel.tcl $file --vdd 1.2 --after 5e-9]
+  list [measure::near $result eq_level_frac [expr {0.51 / 1.2}] 1e-6] \
+      [measure::near $result eq_level_first_frac [expr {0.64 / 1.2}] 1e-6] \
+      [measure::near $result eq_residual_mv 20 1e-3]
+} -result {ok ok ok}
+
+test eqlevel-21 {a time after every equalize fails} -body {
+  set file [equalize afterall.dat {{v(bl0) v(blb0) {{0.6 0.6} {0.6 0.6} {0.6 0.6}}}}]
+  measure::fails [measure::run eqlevel.tcl $file --vdd 1.2 --after 20e-9] {*no equalize ends after*}
+} -result ok
+
+test eqlevel-22 {a time before every equalize fails} -body {
+  set file [equalize afternone.dat {{v(bl0) v(blb0) {{0.6 0.6} {0.6 0.6} {0.6 0.6}}}}]
+  measure::fails [measure::run eqlevel.tcl $file --vdd 1.2 --after 1e-9] {*no equalize ends before*}
+} -result ok
+
+test eqlevel-23 {a garbled time fails} -body {
+  set file [equalize aftergarbled.dat {{v(bl0) v(blb0) {{0.6 0.6} {0.6 0.6} {0.6 0.6}}}}]
+  measure::fails [measure::run eqlevel.tcl $file --vdd 1.2 --after 5ns] {*--after '5ns' is not a number*}
+} -result ok
+
+# Gap from EQ to the word line
+# EQ falls through 0.12 V at 3.18, 8.18 and 13.18 ns. Each word line rises
+# from 0 to 1.2 V in 0.2 ns, through 0.12 V 0.02 ns after it starts.
+proc wordline {gaps} {
+  set points {0 0}
+  foreach fall {3.18e-9 8.18e-9 13.18e-9} gap $gaps {
+    set start [expr {$fall + $gap - 0.02e-9}]
+    lappend points $start 0 [expr {$start + 0.2e-9}] 1.2 [expr {$start + 1.0e-9}] 1.2 \
+        [expr {$start + 1.2e-9}] 0
+  }
+  return $points
+}
+
+test eqlevel-24 {the least gap counts, in either order} -body {
+  set rising [measure::transient gaprising.dat 15e-9 0.01e-9 [list v(eq) $eqWave \
+      v(wl0) [wordline {0.1e-9 0.3e-9 0.5e-9}] v(bl0) {0 0.6} v(blb0) {0 0.6}]]
+  set falling [measure::transient gapfalling.dat 15e-9 0.01e-9 [list v(eq) $eqWave \
+      v(wl0) [wordline {0.5e-9 0.3e-9 0.1e-9}] v(bl0) {0 0.6} v(blb0) {0 0.6}]]
+  list [measure::near [measure::run eqlevel.tcl $rising --vdd 1.2 --wl wl0] eq_wl_gap_ns 0.1 1e-3] \
+      [measure::near [measure::run eqlevel.tcl $falling --vdd 1.2 --wl wl0] eq_wl_gap_ns 0.1 1e-3]
+} -result {ok ok}
+
+test eqlevel-25 {a word line that rises before EQ is low gives a negative gap} -body {
+  set file [measure::transient gapearly.dat 15e-9 0.01e-9 [list v(eq) $eqWave \
+      v(wl0) [wordline {0.4e-9 -0.3e-9 0.4e-9}] v(bl0) {0 0.6} v(blb0) {0 0.6}]]
+  measure::near [measure::run eqlevel.tcl $file --vdd 1.2 --wl wl0] eq_wl_gap_ns -0.3 1e-3
+} -result ok
+
+test eqlevel-26 {a word line that rises while EQ stays high fails} -body {
+  set file [measure::transient gaphigh.dat 10e-9 0.05e-9 [list \
+      v(eq) {0 1.2 3.0e-9 1.2 3.2e-9 0.3 6e-9 0.3 6.2e-9 1.2} \
+      v(wl0) {0 0 7e-9 0 7.2e-9 1.2} v(bl0) {0 0.6} v(blb0) {0 0.6}]]
+  measure::fails [measure::run eqlevel.tcl $file --vdd 1.2 --wl wl0] {*while EQ stays above*}
+} -result ok
+
+test eqlevel-27 {a word line that never rises fails} -body {
+  set file [measure::transient gapnone.dat 15e-9 0.05e-9 [list v(eq) $eqWave \
+      v(wl0) {0 0} v(bl0) {0 0.6} v(blb0) {0 0.6}]]
+  measure::fails [measure::run eqlevel.tcl $file --vdd 1.2 --wl wl0] {*never rises*}
+} -result ok
+
 measure::finish
