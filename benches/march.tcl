@@ -28,7 +28,7 @@ foreach file [list $header $netlist $image] {
 }
 
 set sample_delay 5.0
-set step 100p
+set step 200p
 
 # checkerboard word of row r, column c
 proc pattern {row column inverse} {
@@ -96,10 +96,12 @@ proc deck {folder group rows end reads} {
   foreach block {kersa_harness kersa_ctrl kersa_rowdec kersa_array kersa_slice kersa_macro} {
     lappend lines ".include $root/spice/$block.sp"
   }
-  # A relative tolerance of 1e-3 halves the timepoints of the header's 1e-4,
-  # which a functional bench does not need, and the KLU solver takes a tenth
-  # off each timepoint of the whole macro (see the benchmark notes).
-  lappend lines ".options trtol=1 reltol=1e-3 klu" ""
+  # A relative tolerance of 3e-3 and the 200 ps step limit take over a third
+  # off the Newton iterations of 1e-3 and 100 ps, and move DOUT's crossings by
+  # 13 ps at most against a 10 ps run at 1e-4, well inside the 0.3 ns between
+  # the slow access and the sample. The KLU solver takes a tenth off each
+  # timepoint of the whole macro (see the benchmark notes).
+  lappend lines ".options trtol=1 reltol=3e-3 klu" ""
   lappend lines "vdd vdd 0 $vdd" "vhalf half 0 [expr {$vdd / 2.0}]" "rref half vref 5k"
   lappend lines "Xseq vdd 0 eqi wlen sei saeni olei weni ra0 ra1 ra2 ra3 ca0 ca1 d0 d1 d2 d3 kersa_harness"
   lappend lines "+ supply=$vdd vectors=\"[file join $folder march.vec]\" image=\"[file join $root build cosim kersa_seq.vvp]\""
