@@ -4,7 +4,6 @@
 .include $ROOT/spice/kersa_harness.sp
 .include $ROOT/spice/kersa_ctrl.sp
 .include $ROOT/spice/kersa_rowdec.sp
-.include $ROOT/spice/kersa_slice.sp
 
 * A relative tolerance of 1e-3 halves the timepoints of the header's 1e-4,
 * which a functional bench does not need, and 200 ps steps suit a level (see

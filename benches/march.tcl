@@ -27,6 +27,11 @@ foreach file [list $header $netlist $image] {
   }
 }
 
+# The slices come from sign-off's netlist, as their extraction once drawn
+if {[catch {exec tclsh [file join $root scripts measure extracted.tcl] $netlist kersa_slice} extracted]} {
+  fail "slice netlist: $extracted"
+}
+
 set sample_delay 5.0
 set step 200p
 
@@ -93,7 +98,7 @@ proc deck {folder group rows end reads} {
   lappend lines ".include $header"
   lappend lines ".include $netlist"
   lappend lines ".include $pdk_root/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-  foreach block {kersa_harness kersa_ctrl kersa_rowdec kersa_array kersa_slice kersa_macro} {
+  foreach block {kersa_harness kersa_ctrl kersa_rowdec kersa_array kersa_macro} {
     lappend lines ".include $root/spice/$block.sp"
   }
   # A relative tolerance of 3e-3 and the 200 ps step limit take over a third
@@ -253,5 +258,6 @@ if {$failed} {
 }
 set end [lindex $runs 0 4]
 puts "bits_correct = [dout::count $vdd $pairs]"
+puts $extracted
 puts "timepoints_per_ns = [format %.1f [expr {$timepoints / 4.0 / $end}]]"
 puts "run_minutes = [format %.1f $minutes]"

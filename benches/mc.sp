@@ -11,7 +11,6 @@
 .include $ROOT/spice/kersa_harness.sp
 .include $ROOT/spice/kersa_ctrl.sp
 .include $ROOT/spice/kersa_rowdec.sp
-.include $ROOT/spice/kersa_slice.sp
 
 * supplies and reference
 vdd vdd 0 {vdd}

@@ -4,7 +4,6 @@
 .include $ROOT/build/synth/kersa_seq.spice
 .include $ROOT/spice/kersa_ctrl.sp
 .include $ROOT/spice/kersa_rowdec.sp
-.include $ROOT/spice/kersa_slice.sp
 .include $ROOT/spice/kersa_array.sp
 .include $ROOT/spice/kersa_macro.sp
 .options trtol=1
