@@ -49,3 +49,15 @@ The level is now taken where the equalize ends, at EQ's fall or where the read's
 The CI run of 2026-12-25 read 256 of the 512 bits of the march at ff, 1.32 V, 105 C (schematic), and 512 at tt, ss, sf and fs: every read of the first pattern returned the cell's starting value, and the second pattern read correctly only because the cells already held it. A 40 ns run of the same deck showed the first write drive BL to 0.13 V while the cell's 1 node fell only to 0.96 V; the pull-up (0.35/0.13 um) beat the access device (0.20/0.30 um), which had been made long for read stability and matching. At sf, -40 C the same write flipped the cell. The cell's earlier write check, which found a 0.48 ns flip at ff, 105 C, had driven BL through a 1 kOhm path in our own deck rather than through the write driver and column mux.
 
 Two changes were tried on that 40 ns deck, and both flipped the cell at ff. A pull-up 0.25 um long cut the read noise margin at fs to 51.6 mV mean with sigma/mean 0.254, which misses its row (`signoff sim signoff/kersa.toml rnm --corner fs`, 100 samples). An access device 0.20 um long kept every corner's read noise margin within its row, fs being the least at 106.1 mV mean and sigma/mean 0.134, and still flipped the cell at sf; the cell now has it. `signoff sim signoff/kersa.toml mc --corner ss --samples 8` then gave a write margin of 0.78 to 1.03 ns, from 0.66 to 0.99 ns before, and the same read margins.
+
+## Word line rose before EQ had fallen
+
+The design review of the first landing found that every access started with the cell fighting the equalizer. Our own copy of the mc deck at ss, 1.08 V, -40 C (schematic, nominal, `/work/runs/main/eqwl`, not kept) put the word line at 10% of VDD 0.82 ns before EQ was below 10%, in every access. EQ took two stages from its input, the first a minimum inverter driving two control drivers, and two drivers pulled about 500 fF of EQ line. EQ reached 10% 1.17 ns after its input, while the word line took 0.36 ns from WLEN.
+
+EQ now has a first stage of two control drivers and one fall-skewed driver a slice (kersa_eqdrv, 4 um nmos). WLEN leaves the control block as a NOR of the EQ line and WLENI's complement, so no word line rises while EQ is high, and it gates the 16 row gates (now NAND3) instead of a predecoder. The predecoders settle on the address during equalize, and two stages lie between WLEN and the word line. The same deck then gave EQ at 10% 0.35 ns after its input and a gap of +0.27 to +0.33 ns from EQ at 10% to the word line at 10%. Four earlier tries in that folder put the NOR in front of the old predecoders. They gave gaps of +0.40 to +0.43 ns but moved the word line 0.58 to 0.70 ns later, which a write margin of 0.83 ns could not afford. `signoff sim signoff/kersa.toml mc --corner ss --samples 0 --at temp=-40,105 --at vdd=1.08` (schematic) read write margins of 0.879 and 0.782 ns, close to the mean of 0.83 ns at 105 C in the CI run before, because the cell no longer fights the restore pair while it flips.
+
+## Equalized level set by the bench's start
+
+In the CI run of the first landing both ends of the equalized level's range, 0.586 VDD at sf and 0.458 at fs, came from the equalize before the first read. The sequencer's outputs stay low until the first CLK4 edge applies its reset, so the operating point of drift was solved with EQ off. With no initial condition on them, the bitlines floated at their leakage levels there. In a 25 ns copy of the drift deck at sf, 1.08 V, -40 C (`/work/runs/main/reset`, schematic, not kept) BL1 stood at 0.84 VDD and BL0 at 0.56 VDD at time zero. The first equalize shared that charge into the VREF reservoir, which its 5 kOhm path returns with a 12 ns time constant, so the level at the end of the reset cycle was 0.53 VDD with VREF at 0.53 VDD.
+
+drift now sets VREF, the reservoir's inner node and all 32 bitlines to half VDD, as mc and the whole-macro benches do, and the same copy then stood at 0.506 VDD when EQ fell. The row also counts only the equalizes after the first read, and prints the levels before the first read and after the 100th beside it; a 101st read ends the equalize after the 100th.
