@@ -33,7 +33,9 @@ $(ARRAY) &: scripts/gen_array.tcl
 unit: all
 	tclsh tests/all.tcl
 
+# every configuration in signoff/, the drawn slice first as it takes seconds
 test: unit
+	signoff run signoff/slice.toml
 	signoff run signoff/kersa.toml
 
 # checkerboard on the whole macro at typical, with a plot of DOUT

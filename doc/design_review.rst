@@ -131,3 +131,87 @@ Cases of the second reading
        on only while the sense latch is enabled (LE and LEB). The standby bench enters standby after a
        read.
      - ``benches/standby.sp`` (standby_current)
+
+Cases of the review of the first landing
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - Any access at ss, -40 C. The word line reached 10% of VDD about
+       0.8 ns before EQ was below 10%, so every read and write started
+       with the cell fighting the pass gate and the restore pair.
+     - costs energy and write margin
+     - EQ has one fall-skewed driver a slice (``kersa_eqdrv``) behind a
+       first stage of two drivers. WLEN is a NOR of the EQ line and
+       WLENI's complement in ``kersa_ctrl`` and gates the row gates
+       directly, so no word line rises while EQ is high, two stages after
+       WLEN. The word line now opens 0.27 to 0.35 ns after EQ is below
+       10%, and the write margin at ss, 105 C stayed at 0.78 ns nominal.
+     - drift prints the least gap of its reads (eq_wl_gap, every corner);
+       mc prints it over two reads and a write (eq_wl_gap_access, 100
+       samples at ss and both temperatures)
+   * - 11
+     - drift at sf and fs. Both ends of the equalized level's range came
+       from the equalize before the first read, after the reset cycle.
+     - the row judged the bench's start
+     - The operating point was solved with EQ still off, before the first
+       CLK4 edge applies the sequencer's reset, and left the bitlines at
+       their leakage levels (0.84 VDD on BL1 at sf, -40 C). drift now
+       starts with VREF and all 32 bitlines at half VDD. The row takes
+       only the equalizes after the first read; the levels before the
+       first read and after the 100th are printed beside it, and a 101st
+       read ends the equalize after the 100th.
+     - drift at every corner (equalized_level, with eq_level_first_frac and
+       eq_level_last_frac); ``doc/failures.md``
+   * - 12
+     - Power at tt on one supply, so neither the macro's budget nor the
+       sequencer's could be held.
+     - a budget that cannot be checked
+     - The power bench feeds the macro and the sequencer with its buffers
+       from sources of their own and prints idd_macro_ua and idd_seq_ua
+       beside the sum, which the row holds. A bench kept out of CI,
+       ``benches/power_split.sp``, puts every block of the macro on its own
+       source to show where the current goes.
+     - power (supply_current); ``make power-split``
+   * - 13
+     - Every read at ss takes the low bitline of all 16 columns to ground
+       while the high side rises about 50 mV, so each read takes about a
+       quarter of VDD from the common mode of 32 bitlines.
+     - costs VREF current, energy and drift margin
+     - Not a defect, and not changed here. A word line that closes once
+       the split is enough is the lever, taken up once the whole
+       specification is built.
+     - drift and power figures
+
+Cases of the review of the plan for the drawn slice
+---------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The march once the slice is drawn. A command bench gets only the
+       cells of its own list from sign-off, and the march listed the leaf
+       cells and included its own copy of the slice, so all four slices
+       would stay schematic without any line saying so.
+     - hides a failure
+     - Every bench that holds a slice takes it from sign-off: the march
+       lists kersa_slice in its cells, and no bench includes
+       ``spice/kersa_slice.sp``. Each of mc, drift, march, power and
+       standby prints slice_extracted from the netlist it simulated
+       (``scripts/measure/extracted.tcl``), held at 1 by a row of its own.
+     - slice_extracted_mc, _drift, _march, _power and _standby
