@@ -101,9 +101,9 @@ proc deck {folder group rows end reads} {
   foreach block {kersa_harness kersa_ctrl kersa_rowdec kersa_array kersa_macro} {
     lappend lines ".include $root/spice/$block.sp"
   }
-  # A relative tolerance of 3e-3 and the 200 ps step limit take over a third
+  # A relative tolerance of 3e-3 and the 200 ps step limit take about a third
   # off the Newton iterations of 1e-3 and 100 ps, and move DOUT's crossings by
-  # 13 ps at most against a 10 ps run at 1e-4, well inside the 0.3 ns between
+  # 14 ps at most against a 10 ps run at 1e-4, well inside the 0.3 ns between
   # the slow access and the sample. The KLU solver takes a tenth off each
   # timepoint of the whole macro (see the benchmark notes).
   lappend lines ".options trtol=1 reltol=3e-3 klu" ""

@@ -15,14 +15,14 @@ Simulation cost of each bench on this machine (8 cores), one thread a ngspice ru
 
 ## Tolerance settings
 
-The header of every run sets `method=gear reltol=1e-4`. The mc, march and drift decks set a relative tolerance of 1e-3 of their own, after one comparison each, and mc and march use the KLU solver, after the second comparison below.
+The header of every run sets `method=gear reltol=1e-4`. The mc and drift decks set a relative tolerance of 1e-3 of their own, after one comparison each, and the march set 1e-3 until the trades of the next section moved it to 3e-3. mc and march use the KLU solver, after the second comparison below.
 
 | Bench | Window | reltol 1e-4 | reltol 1e-3 | Figures |
 |---|---|---|---|---|
 | mc, tt, 1.2 V, no mismatch | whole run, 91 ns | 5,038 timepoints, 104 s | 2,372 timepoints, 62 s | split 651.7 against 651.8 mV, access 4.395 against 4.399 ns, offset 3 mV in both, residual 0.10 mV in both |
 | march, tt, rows 0 to 3 | first 45 ns (reset and writes) | 1,470 timepoints, 117 s | 866 timepoints, 60 s | no read in the window; the full run is judged by bits_correct |
 
-The mc comparison ran two copies of one deck side by side (`/work/runs` folders, not kept), with five other runs on the machine. In the same march window a trtol of 7 instead of 1 left 866 timepoints unchanged, and a 200 ps step limit instead of 100 ps gave 686. The march keeps 100 ps, because its DOUT sample sits 5.0 ns after each edge and the access time at ss is within 0.4 ns of it.
+The mc comparison ran two copies of one deck side by side (`/work/runs` folders, not kept), with five other runs on the machine. In the same march window a trtol of 7 instead of 1 left 866 timepoints unchanged, and a 200 ps step limit instead of 100 ps gave 686. The march kept 100 ps then, because its DOUT sample sits 5.0 ns after each edge and the access time at ss is within 0.4 ns of it. The next section measures that risk against DOUT's crossings and finds 200 ps safe.
 
 | Bench | Window | Sparse 1.3 | KLU | Figures |
 |---|---|---|---|---|
@@ -30,6 +30,135 @@ The mc comparison ran two copies of one deck side by side (`/work/runs` folders,
 | march, tt, rows 0 to 3 | first 65 ns (reset and writes) | 1,337 timepoints, 117.3 s | 1,335 timepoints, 106.4 s | no read in the window |
 
 Both KLU comparisons ran side by side in `/work/runs` folders (not kept) while a `signoff sim` run of mc held the other cores, from decks of that run and of the march command bench.
+
+## Step and tolerance trades
+
+We measured where the march's timepoints go, and what looser settings cost in accuracy, on a short window of its deck for rows 0 to 3. The window holds the two reset cycles, writes of 0, 15, 0 and 15 to words 0, 4, 8 and 12 (column 0 of rows 0 to 3) and reads of the same words, 100 ns in all, so each read follows a read of the opposite word on the same bitlines, as in the march. The decks were written by the deck part of the march command bench with this operation list, from the tree of commit 24f9ce8, and each ran with `ngspice -b march.sp` in its own folder under `/work/runs/cicost/v`. Every run is nominal and on the schematic, at tt (1.2 V, 27 C) or ss (1.08 V, -40 C). Four ran at a time beside other work on the machine, so the seconds vary by 10% or more between like runs. The Newton iterations are the fairer measure of cost, because loading the device models takes 92% of the analysis time, 14 ms an iteration in a quiet moment.
+
+Three of the four reads switch DOUT, on all four bits. The figures compared are DOUT at each 5.0 ns sample and the times at which DOUT crosses 20% and 80% of VDD after each read edge. The reference runs the same window with a 10 ps step limit and reltol 1e-4. Its crossings lie 3.82 to 4.01 ns after the read edge at tt and 4.25 to 4.51 ns at ss, and every sample is at a rail. A trade passes if, at both corners, no crossing moves by more than 20 ps from the reference and no sample by more than 10 mV. 20 ps is under a tenth of the 0.3 ns between the slowest access at ss (4.7 ns) and the sample.
+
+### Where the timepoints go
+
+At the settings the march had (100 ps step limit, reltol 1e-3, trtol 1, KLU), the window takes 2,459 accepted and 770 rejected timepoints and 10,347 Newton iterations at tt, 24.6 accepted timepoints a ns. Read cycles take about 32 a ns and write cycles about 23. The accepted steps split as follows, by what is moving at either end of the step:
+
+| Steps | tt | ss |
+|---|---|---|
+| A bridge output ramps | 175 | 170 |
+| A buf_2 output moves, the bridges at rest | 621 | 591 |
+| Neither, at the 100 ps limit | 681 | 588 |
+| Neither, shorter (the macro switching) | 980 | 1,042 |
+
+Timepoints crowd into the 0.5 ns after each bridge transition and thin out to the step limit later in each CLK4 cycle. A trtol of 7 and an itl4 of 20 gave runs identical to the last digit to trtol 1 and itl4 10, so neither the truncation-error estimate nor the iteration limit sets a step here. The steps are set by the step limit in the quiet stretches, and near the edges by the breakpoints that the bridges and the event-driven sequencer place and by the rejected timepoints, a quarter of all, which fall with a looser reltol (770 at 1e-3, 359 at 5e-3).
+
+### Trades on the march
+
+Each shift is the largest over the window (16 samples, 12 crossings of each level), against the reference of the same corner.
+
+| Setting | Corner | Accepted timepoints | A ns | Rejected | Newton iterations | Seconds | DOUT sample shift (mV) | 20% crossing shift (ps) | 80% crossing shift (ps) |
+|---|---|---|---|---|---|---|---|---|---|
+| reference: 10 ps limit, reltol 1e-4 | tt | 11,327 | 113.3 | 1,097 | 32,302 | 468 | 0.00 | 0.0 | 0.0 |
+| reference: 10 ps limit, reltol 1e-4 | ss | 10,880 | 108.8 | 846 | 31,240 | 464 | 0.00 | 0.0 | 0.0 |
+| former: 100 ps, reltol 1e-3 | tt | 2,459 | 24.6 | 770 | 10,347 | 160 | 0.00 | 3.4 | 5.0 |
+| former: 100 ps, reltol 1e-3 | ss | 2,393 | 23.9 | 812 | 10,484 | 162 | 0.03 | 4.4 | 6.0 |
+| bridge edges 100 ps | tt | 2,415 | 24.1 | 757 | 10,251 | 153 | 0.00 | 39.0 | 40.5 |
+| bridge edges 200 ps | tt | 2,408 | 24.1 | 762 | 10,300 | 148 | 0.00 | 113.3 | 114.5 |
+| trtol 7 | tt | 2,459 | 24.6 | 770 | 10,347 | 155 | 0.00 | 3.4 | 5.0 |
+| itl4 20 | tt | 2,459 | 24.6 | 770 | 10,347 | 170 | 0.00 | 3.4 | 5.0 |
+| abstol 1e-10 | tt | 2,448 | 24.5 | 755 | 10,062 | 166 | 0.00 | 3.3 | 4.8 |
+| step limit 200 ps | tt | 2,120 | 21.2 | 755 | 9,600 | 136 | 0.00 | 2.9 | 4.2 |
+| step limit 200 ps | ss | 2,106 | 21.1 | 821 | 9,928 | 168 | 0.04 | 4.8 | 5.8 |
+| reltol 2e-3 | tt | 2,050 | 20.5 | 536 | 8,220 | 141 | 0.00 | 2.8 | 8.5 |
+| reltol 2e-3 | ss | 1,975 | 19.8 | 593 | 8,386 | 138 | 0.05 | 8.1 | 10.8 |
+| reltol 5e-3 | tt | 1,653 | 16.5 | 359 | 6,250 | 100 | 0.00 | 7.6 | 14.8 |
+| reltol 5e-3 | ss | 1,581 | 15.8 | 378 | 6,391 | 104 | 0.08 | 14.2 | 25.2 |
+| reltol 2e-3, 200 ps | tt | 1,714 | 17.1 | 560 | 7,692 | 140 | 0.00 | 4.4 | 8.5 |
+| reltol 2e-3, 200 ps | ss | 1,674 | 16.7 | 593 | 7,792 | 143 | 0.07 | 8.4 | 11.5 |
+| reltol 3e-3, 200 ps | tt | 1,492 | 14.9 | 445 | 6,552 | 132 | 0.00 | 3.9 | 10.0 |
+| reltol 3e-3, 200 ps | ss | 1,462 | 14.6 | 505 | 6,810 | 134 | 0.08 | 9.9 | 13.1 |
+| reltol 5e-3, 200 ps | tt | 1,259 | 12.6 | 348 | 5,469 | 84 | 0.00 | 7.8 | 15.3 |
+| reltol 5e-3, 200 ps | ss | 1,238 | 12.4 | 364 | 5,599 | 99 | 0.13 | 10.3 | 22.2 |
+| reltol 2e-3, 400 ps | tt | 1,561 | 15.6 | 562 | 7,456 | 124 | 0.01 | 6.0 | 8.4 |
+| reltol 2e-3, 400 ps | ss | 1,552 | 15.5 | 634 | 7,799 | 129 | 0.07 | 7.4 | 12.1 |
+| reltol 3e-3, 400 ps | tt | 1,363 | 13.6 | 453 | 6,410 | 118 | 0.01 | 4.2 | 10.5 |
+| reltol 3e-3, 400 ps | ss | 1,351 | 13.5 | 510 | 6,668 | 125 | 0.09 | 15.5 | 17.2 |
+
+The bridge edges change the stimulus rather than the numerics. A 100 ps or 200 ps edge delays buf_2's output, and with it every access, by 40 or 113 ps, and saves 2% of the timepoints, so the harness keeps its 50 ps edges. These two ran at tt only, since they failed there. An abstol of 1e-10 saved 3% of the iterations and was not taken. A step limit beyond 200 ps saves little (0 to 3% of the iterations at 400 ps, with reltol 2e-3 or 3e-3), because few quiet steps are left at 200 ps. A reltol of 5e-3 fails at ss, by 25 ps alone and by 22 ps with the 200 ps limit.
+
+The march now runs at reltol 3e-3 with a 200 ps step limit. In the window this takes 37% of the Newton iterations off at tt and 35% at ss, and 39% of the accepted timepoints, and every crossing stays within 14 ps of the reference.
+
+### Whole march, rows 0 to 3
+
+Both settings ran the whole run of rows 0 to 3 (672.5 ns, 64 accesses, of which 32 are reads of four bits) side by side at each corner, nominal and on the schematic, from the tree of commit 24f9ce8 with the march command bench cut down to that one run. They are in `/work/runs/cicost/full`, and the load of the machine was 6 to 13 on its 8 cores throughout, so the minutes are those of a busy machine.
+
+| Settings | Corner | Timepoints | Timepoints a ns | Newton iterations | Minutes | bits_correct (of 128) |
+|---|---|---|---|---|---|---|
+| former: 100 ps, reltol 1e-3 | tt | 18,330 | 27.3 | 80,401 | 23.1 | 128 |
+| new: 200 ps, reltol 3e-3 | tt | 11,204 | 16.7 | 51,233 | 14.9 | 128 |
+| former: 100 ps, reltol 1e-3 | ss | 17,779 | 26.4 | 81,684 | 23.3 | 128 |
+| new: 200 ps, reltol 3e-3 | ss | 11,069 | 16.5 | 53,499 | 15.1 | 128 |
+
+At both corners the new settings take a third of the Newton iterations and of the minutes off the run, and bring it under the plan's 20 timepoints a ns. Every sample of both corners lies within 0.1 mV of a rail under either setting. The four runs of a corner take about as long as their slowest, so a march corner in CI should fall by about a third as well.
+
+### Check on the current design
+
+The word line now waits for EQ's fall, with new EQ drivers, so the short window was run again on the tree of commit 4e9524b (netlists from its schematics, `/work/runs/cicost/v2`). The trade holds there with about the same savings.
+
+| Setting | Corner | Accepted timepoints | A ns | Rejected | Newton iterations | Seconds | DOUT sample shift (mV) | 20% crossing shift (ps) | 80% crossing shift (ps) |
+|---|---|---|---|---|---|---|---|---|---|
+| reference: 10 ps limit, reltol 1e-4 | tt | 11,590 | 115.9 | 1,252 | 34,177 | 611 | 0.00 | 0.0 | 0.0 |
+| reference: 10 ps limit, reltol 1e-4 | ss | 11,131 | 111.3 | 1,103 | 33,387 | 595 | 0.00 | 0.0 | 0.0 |
+| former: 100 ps, reltol 1e-3 | tt | 2,613 | 26.1 | 863 | 11,342 | 211 | 0.00 | 2.2 | 4.1 |
+| former: 100 ps, reltol 1e-3 | ss | 2,552 | 25.5 | 889 | 11,394 | 198 | 0.03 | 3.5 | 6.6 |
+| new: 200 ps, reltol 3e-3 | tt | 1,591 | 15.9 | 524 | 7,217 | 137 | 0.00 | 2.2 | 9.3 |
+| new: 200 ps, reltol 3e-3 | ss | 1,587 | 15.9 | 588 | 7,579 | 131 | 0.08 | 6.6 | 13.8 |
+
+### Drift
+
+The drift bench was measured the same way on its first 100 ns, the reset cycle and nine reads of word 0, from a copy of its deck with the cells and the corner header included, first on the tree of commit 24f9ce8 in `/work/runs/cicost/d`. Its figure is the equalized level, the mean of BL and BLB of each of the 16 pairs at the end of each equalize as a fraction of VDD. The shift is the largest over the nine equalizes and 16 pairs, eq_level_frac is judged over every equalize of the window, and a trade passes if no level moves by more than 0.001 of VDD at either corner. At ss the operating point fails at reltol 1e-4 (gmin stepping, source stepping and the transient operating point all fail), so the ss reference runs at 2e-4.
+
+At its settings (200 ps step limit, reltol 1e-3, trtol 1, Sparse 1.3) drift takes 2,673 accepted and 1,036 rejected timepoints and 12,469 Newton iterations in the window at tt, 26.7 a ns. Every 10 ns cycle is a read, so only 213 steps sit at the step limit. 224 fall in a bridge ramp, 704 in a buf_2 edge, and the other 1,531 are shorter steps while the slices switch. A trtol of 7 again changes nothing.
+
+| Setting | Corner | Accepted timepoints | A ns | Rejected | Newton iterations | Seconds | eq_level_frac | Largest level shift (0.001 VDD) | Largest shift of an equalize end (ps) |
+|---|---|---|---|---|---|---|---|---|---|
+| reference: 10 ps limit, reltol 1e-4 | tt | 11,657 | 116.6 | 1,421 | 36,700 | 233 | 0.537864 | 0.00 | 0.0 |
+| reference: 10 ps limit, reltol 2e-4 | ss | 10,524 | 105.2 | 586 | 30,927 | 259 | 0.560498 | 0.00 | 0.0 |
+| as in the deck: 200 ps, reltol 1e-3, Sparse 1.3 | tt | 2,673 | 26.7 | 1,036 | 12,469 | 83 | 0.537751 | 0.25 | 1.5 |
+| as in the deck: 200 ps, reltol 1e-3, Sparse 1.3 | ss | 2,640 | 26.4 | 1,102 | 12,805 | 107 | 0.560462 | 0.14 | 2.1 |
+| KLU | tt | 2,676 | 26.8 | 1,027 | 12,469 | 85 | 0.537751 | 0.25 | 1.5 |
+| KLU | ss | 2,641 | 26.4 | 1,104 | 12,811 | 81 | 0.560462 | 0.13 | 2.1 |
+| KLU, reltol 2e-3 | tt | 2,105 | 21.1 | 750 | 9,774 | 60 | 0.537713 | 0.39 | 3.3 |
+| KLU, reltol 2e-3 | ss | 2,089 | 20.9 | 818 | 10,128 | 71 | 0.560347 | 0.24 | 3.9 |
+| KLU, reltol 2e-3, 400 ps | tt | 1,991 | 19.9 | 757 | 9,661 | 73 | 0.537698 | 0.38 | 2.9 |
+| KLU, reltol 2e-3, 400 ps | ss | 1,980 | 19.8 | 822 | 9,938 | 76 | 0.560422 | 0.22 | 2.7 |
+| KLU, reltol 5e-3 | tt | 1,507 | 15.1 | 473 | 6,899 | 51 | 0.537701 | 0.54 | 2.2 |
+| KLU, reltol 5e-3 | ss | 1,464 | 14.6 | 480 | 6,908 | 58 | 0.560231 | 0.49 | 2.3 |
+| KLU, reltol 5e-3, 400 ps | tt | 1,436 | 14.4 | 517 | 7,042 | 57 | 0.537683 | 0.64 | 7.5 |
+| KLU, reltol 5e-3, 400 ps | ss | 1,391 | 13.9 | 521 | 6,988 | 52 | 0.560187 | 0.56 | 17.9 |
+| KLU, reltol 1e-2 | tt | 1,203 | 12.0 | 262 | 5,158 | 39 | 0.5375 | 0.84 | 4.2 |
+| KLU, reltol 1e-2 | ss | 1,164 | 11.6 | 362 | 5,555 | 39 | 0.560061 | 0.65 | 15.1 |
+
+On the tree of commit 24f9ce8 KLU leaves the iterations as they are and takes the matrix factor and solve time from 8 to 3 s at tt and from 22 to 3 s at ss (of 77 and 101 s of analysis). A reltol of 5e-3 with KLU takes 45% of the iterations off at both corners and moves no level by more than 0.00054 of VDD, and 1e-2 passes as well, at 0.00084. A 400 ps limit saves nothing. The whole drift run at ss (1,022 ns, 100 reads), side by side in `/work/runs/cicost/d` (ss_full_old and ss_full_rel5klu), took 20.9 minutes and 145,051 iterations at the deck's settings and 8.9 minutes and 76,679 iterations with KLU and reltol 5e-3. Its levels agreed within 0.00043 of VDD over all 100 equalizes, and eq_level_frac read 0.560462 against 0.560231.
+
+The current design (commit 4e9524b, `/work/runs/cicost/d2`) changes this. Its word line waits for EQ's fall and the drift starts equalized, and the levels now fall read by read to about 0.393 of VDD, where a looser tolerance moves them more. The eq_level_frac of these runs is judged after the first read, as sign-off now does.
+
+| Setting | Corner | Accepted timepoints | A ns | Rejected | Newton iterations | Seconds | eq_level_frac | Largest level shift (0.001 VDD) | Largest shift of an equalize end (ps) |
+|---|---|---|---|---|---|---|---|---|---|
+| reference: 10 ps limit, reltol 1e-4 | tt | 11,937 | 119.4 | 1,550 | 38,269 | 322 | 0.392565 | 0.00 | 0.0 |
+| reference: 10 ps limit, reltol 2e-4 | ss | 10,714 | 107.1 | 784 | 32,396 | 308 | 0.393146 | 0.00 | 0.0 |
+| as in the deck: 200 ps, reltol 1e-3, Sparse 1.3 | tt | 2,808 | 28.1 | 1,112 | 13,271 | 116 | 0.393151 | 0.60 | 1.5 |
+| as in the deck: 200 ps, reltol 1e-3, Sparse 1.3 | ss | 2,772 | 27.7 | 1,149 | 13,468 | 137 | 0.393666 | 0.60 | 1.7 |
+| KLU | tt | 2,797 | 28.0 | 1,098 | 13,195 | 115 | 0.393141 | 0.63 | 1.5 |
+| KLU | ss | 2,771 | 27.7 | 1,145 | 13,417 | 104 | 0.393669 | 0.60 | 1.7 |
+| KLU, reltol 2e-3 | tt | 2,167 | 21.7 | 787 | 10,173 | 77 | 0.393364 | 1.14 | 2.6 |
+| KLU, reltol 2e-3 | ss | 2,185 | 21.9 | 881 | 10,739 | 75 | 0.393934 | 1.30 | 5.6 |
+| KLU, reltol 5e-3 | tt | 1,539 | 15.4 | 482 | 7,109 | 54 | 0.39536 | 2.80 | 5.4 |
+| KLU, reltol 5e-3 | ss | 1,549 | 15.5 | 497 | 7,295 | 60 | 0.394446 | 2.68 | 8.0 |
+
+Here reltol 2e-3 and 5e-3 fail, at 0.0013 and 0.0028 of VDD, and only KLU passes. It takes the factor and solve time from 13 to 4 s at tt and from 22 to 4 s at ss, a fifth of the analysis time at ss, where Sparse 1.3 factors slowly. For drift on the current design, KLU is therefore the one trade that passes, with reltol 1e-3 and the 200 ps step kept.
+
+### Not run
+
+The trades ran nominal and on the schematic only, without the extracted slice. The bridge edge trades ran at tt only. The march with the new settings ran whole at tt and ss for rows 0 to 3, and not at ff, sf or fs, nor for rows 4 to 15, and CI was not run again. mc keeps its settings, because its access and flip times need fine steps near their edges, and none of its trades were measured. The references were not checked against a 5 ps run.
 
 ## Whole CI
 
@@ -46,4 +175,4 @@ The first CI run on a clean clone (`bash .ci/run` with an empty HOME, 2026-12-25
 
 The second CI run, run R1 of the README, on the commit with the cell's 0.20 um access device, took 74 minutes for `make test` and 589 core minutes, and ended in SIGNOFF OPEN.
 
-The whole run is over the 30-minute aim and within CI's 120 minutes; this stands in the pending list as ci_time. The march at five corners takes about half of the core minutes, as the plan foresaw, and its 27 timepoints a ns are over the plan's budget of 20.
+The whole run is over the 30-minute aim and within CI's 120 minutes; this stands in the pending list as ci_time. The march at five corners takes about half of the core minutes, as the plan foresaw. Its 27 timepoints a ns were over the plan's budget of 20 until the step and tolerance trades above brought it to 16.7 at tt.
