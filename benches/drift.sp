@@ -6,9 +6,10 @@
 .include $ROOT/spice/kersa_rowdec.sp
 
 * A relative tolerance of 1e-3 halves the timepoints of the header's 1e-4,
-* which a functional bench does not need, and 200 ps steps suit a level (see
-* the benchmark notes).
-.options trtol=1 reltol=1e-3
+* which a functional bench does not need, and 200 ps steps suit a level. KLU
+* takes the factor time of Sparse 1.3 off, a fifth of the run at ss (see the
+* benchmark notes).
+.options trtol=1 reltol=1e-3 klu
 
 * supplies and reference
 vdd vdd 0 {vdd}
