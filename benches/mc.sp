@@ -29,27 +29,28 @@ Xrowdec ra0 ra1 ra2 ra3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 w
 + vdd 0 kersa_rowdec
 
 * control load of the three slices left out
-* Gate area times about 15 fF/um2 for each slice, plus 20 fF of wire.
-ceq equ 0 300f
-ceqb eqb 0 200f
-cse se 0 30f
-cseb seb 0 60f
-cle le 0 30f
-cleb leb 0 30f
-crst rst 0 30f
-crstb rstb 0 40f
-cole ole 0 20f
-coleb oleb 0 20f
-cwen wen 0 30f
-cwenb wenb 0 50f
-ccs0 cs0 0 30f
-ccs1 cs1 0 30f
-ccs2 cs2 0 30f
-ccs3 cs3 0 30f
-ccsb0 csb0 0 60f
-ccsb1 csb1 0 60f
-ccsb2 csb2 0 60f
-ccsb3 csb3 0 60f
+* Three times the gate area of a slice on each line at about 15 fF/um2, plus
+* the line's wiring inside a slice as its extraction gives it.
+ceq equ 0 354f
+ceqb eqb 0 254f
+cse se 0 57f
+cseb seb 0 84f
+cle le 0 76f
+cleb leb 0 87f
+crst rst 0 44f
+crstb rstb 0 45f
+cole ole 0 21f
+coleb oleb 0 47f
+cwen wen 0 64f
+cwenb wenb 0 93f
+ccs0 cs0 0 69f
+ccs1 cs1 0 69f
+ccs2 cs2 0 69f
+ccs3 cs3 0 69f
+ccsb0 csb0 0 107f
+ccsb1 csb1 0 107f
+ccsb2 csb2 0 107f
+ccsb3 csb3 0 107f
 
 * slice under test
 Xslice bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 vref equ eqb cs0 cs1 cs2 cs3 csb0 csb1 csb2 csb3

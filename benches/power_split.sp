@@ -49,21 +49,23 @@ Xbd2 di2 d2 vbuf 0 sg13g2_buf_2
 Xbd3 di3 d3 vbuf 0 sg13g2_buf_2
 
 * macro blocks
-Xctrl eqi wleni sei saeni olei weni cai0 cai1 EQ EQB WLEN SE SEB LE LEB RST RSTB OLE OLEB
-+ WEN WENB CS0 CS1 CS2 CS3 CSB0 CSB1 CSB2 CSB3 vddctrl 0 kersa_ctrl
-Xrowdec rai0 rai1 rai2 rai3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
+* As in kersa_macro, with the control lines named apart from the
+* sequencer outputs of the same names.
+Xctrl eqi wleni sei saeni olei weni cai0 cai1 eq_line eqb_line wlen_line se_line seb_line le_line leb_line rst_line rstb_line ole_line oleb_line
++ wen_line wenb_line cs0_line cs1_line cs2_line cs3_line csb0_line csb1_line csb2_line csb3_line vddctrl 0 kersa_ctrl
+Xrowdec rai0 rai1 rai2 rai3 wlen_line wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + vddrow 0 kersa_rowdec
-Xarray BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
-+ BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
-+ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 vddarray 0 kersa_array
-Xslice0 BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 vref EQ EQB CS0 CS1 CS2 CS3 CSB0 CSB1 CSB2 CSB3
-+ SE SEB LE LEB RST RSTB OLE OLEB WEN WENB di0 dout0 vddslice 0 kersa_slice
-Xslice1 BL4 BL5 BL6 BL7 BLB4 BLB5 BLB6 BLB7 vref EQ EQB CS0 CS1 CS2 CS3 CSB0 CSB1 CSB2 CSB3
-+ SE SEB LE LEB RST RSTB OLE OLEB WEN WENB di1 dout1 vddslice 0 kersa_slice
-Xslice2 BL8 BL9 BL10 BL11 BLB8 BLB9 BLB10 BLB11 vref EQ EQB CS0 CS1 CS2 CS3 CSB0 CSB1 CSB2 CSB3
-+ SE SEB LE LEB RST RSTB OLE OLEB WEN WENB di2 dout2 vddslice 0 kersa_slice
-Xslice3 BL12 BL13 BL14 BL15 BLB12 BLB13 BLB14 BLB15 vref EQ EQB CS0 CS1 CS2 CS3 CSB0 CSB1 CSB2 CSB3
-+ SE SEB LE LEB RST RSTB OLE OLEB WEN WENB di3 dout3 vddslice 0 kersa_slice
+Xarray bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
++ blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vddarray 0 kersa_array
+Xslice0 bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 vref eq_line eqb_line cs0_line cs1_line cs2_line cs3_line csb0_line csb1_line csb2_line csb3_line
++ se_line seb_line le_line leb_line rst_line rstb_line ole_line oleb_line wen_line wenb_line di0 dout0 vddslice 0 kersa_slice
+Xslice1 bl4 bl5 bl6 bl7 blb4 blb5 blb6 blb7 vref eq_line eqb_line cs0_line cs1_line cs2_line cs3_line csb0_line csb1_line csb2_line csb3_line
++ se_line seb_line le_line leb_line rst_line rstb_line ole_line oleb_line wen_line wenb_line di1 dout1 vddslice 0 kersa_slice
+Xslice2 bl8 bl9 bl10 bl11 blb8 blb9 blb10 blb11 vref eq_line eqb_line cs0_line cs1_line cs2_line cs3_line csb0_line csb1_line csb2_line csb3_line
++ se_line seb_line le_line leb_line rst_line rstb_line ole_line oleb_line wen_line wenb_line di2 dout2 vddslice 0 kersa_slice
+Xslice3 bl12 bl13 bl14 bl15 blb12 blb13 blb14 blb15 vref eq_line eqb_line cs0_line cs1_line cs2_line cs3_line csb0_line csb1_line csb2_line csb3_line
++ se_line seb_line le_line leb_line rst_line rstb_line ole_line oleb_line wen_line wenb_line di3 dout3 vddslice 0 kersa_slice
 Xreservoir vref 0 cap_cmim w=40u l=40u
 
 * cell states

@@ -28,10 +28,11 @@ Xwleni WLENI WLENB VDD VSS kersa_inv
 Xwlen WLENB EQ WLEN VDD VSS kersa_nor2drv
 
 * sample switches
-* SE takes a driver-sized first stage, as its line carries the LE NOR gate
-* besides the four SA switches.
+* SE takes a driver-sized first stage and two drivers, as its line carries the
+* LE NOR gate besides the four SA switches, and LE waits for its fall.
 Xsei SEI SEN VDD VSS kersa_ctrldrv
-Xse SEN SE VDD VSS kersa_ctrldrv
+Xse0 SEN SE VDD VSS kersa_ctrldrv
+Xse1 SEN SE VDD VSS kersa_ctrldrv
 Xseb SEI SEB VDD VSS kersa_ctrldrv
 
 * latch enable
@@ -82,26 +83,29 @@ Xcsb1 CSP1 CSB1 VDD VSS kersa_ctrldrv
 Xcsb2 CSP2 CSB2 VDD VSS kersa_ctrldrv
 Xcsb3 CSP3 CSB3 VDD VSS kersa_ctrldrv
 
-* control line wiring across four slices
-CEQ EQ VSS 60f
-CEQB EQB VSS 60f
+* wiring to the slice row
+* The lines cross the four slices inside the slices' extraction, so only the
+* short run from this block to the first slice is estimated here. WLEN runs
+* along the 16 row gates of the decoder.
+CEQ EQ VSS 5f
+CEQB EQB VSS 5f
 CWLEN WLEN VSS 20f
-CSE SE VSS 20f
-CSEB SEB VSS 20f
-CLE LE VSS 20f
-CLEB LEB VSS 20f
-CRST RST VSS 20f
-CRSTB RSTB VSS 20f
-COLE OLE VSS 20f
-COLEB OLEB VSS 20f
-CWEN WEN VSS 20f
-CWENB WENB VSS 20f
-CCS0 CS0 VSS 20f
-CCS1 CS1 VSS 20f
-CCS2 CS2 VSS 20f
-CCS3 CS3 VSS 20f
-CCSB0 CSB0 VSS 20f
-CCSB1 CSB1 VSS 20f
-CCSB2 CSB2 VSS 20f
-CCSB3 CSB3 VSS 20f
+CSE SE VSS 5f
+CSEB SEB VSS 5f
+CLE LE VSS 5f
+CLEB LEB VSS 5f
+CRST RST VSS 5f
+CRSTB RSTB VSS 5f
+COLE OLE VSS 5f
+COLEB OLEB VSS 5f
+CWEN WEN VSS 5f
+CWENB WENB VSS 5f
+CCS0 CS0 VSS 5f
+CCS1 CS1 VSS 5f
+CCS2 CS2 VSS 5f
+CCS3 CS3 VSS 5f
+CCSB0 CSB0 VSS 5f
+CCSB1 CSB1 VSS 5f
+CCSB2 CSB2 VSS 5f
+CCSB3 CSB3 VSS 5f
 .ends
