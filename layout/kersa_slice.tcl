@@ -193,12 +193,12 @@ set yc 4.55
 set yv 3.75
 rail VSS 3.15
 dev mkxn nmos 0.15 0.5 3.85 $yc
-dev mtxn nmos 0.5 0.13 5.125 $yc
-dev man nmos 0.5 0.13 5.635 $yc
-dev maf nmos 0.5 0.13 6.145 $yc
-dev mbf nmos 0.5 0.13 6.655 $yc
-dev mbn nmos 0.5 0.13 7.165 $yc
-dev mtyn nmos 0.5 0.13 7.675 $yc
+dev mtxn nmos 1.0 0.13 5.125 $yc
+dev man nmos 1.0 0.13 5.635 $yc
+dev maf nmos 1.0 0.13 6.145 $yc
+dev mbf nmos 1.0 0.13 6.655 $yc
+dev mbn nmos 1.0 0.13 7.165 $yc
+dev mtyn nmos 1.0 0.13 7.675 $yc
 dev mkyn nmos 0.15 0.5 8.95 $yc
 dev mon nmos 1.0 0.13 11.2 $yc
 foreach {d s} {mkxn L maf R mkyn R mon R} { drop $d $s 3.15 0 }
@@ -242,12 +242,12 @@ set yc 9.75
 set yv 8.45
 rail VDD 7.85
 dev mkxp pmos 0.15 0.5 3.38 $yc
-dev mtxp pmos 0.5 0.13 4.615 $yc
-dev map pmos 1.0 0.13 5.635 $yc
-dev mah pmos 1.0 0.13 6.145 $yc
-dev mbh pmos 1.0 0.13 6.655 $yc
-dev mbp pmos 1.0 0.13 7.165 $yc
-dev mtyp pmos 0.5 0.13 8.185 $yc
+dev mtxp pmos 1.0 0.13 4.615 $yc
+dev map pmos 2.0 0.13 5.635 $yc
+dev mah pmos 2.0 0.13 6.145 $yc
+dev mbh pmos 2.0 0.13 6.655 $yc
+dev mbp pmos 2.0 0.13 7.165 $yc
+dev mtyp pmos 1.0 0.13 8.185 $yc
 dev mkyp pmos 0.15 0.5 9.42 $yc
 dev mop pmos 2.0 0.13 11.2 $yc
 foreach {d s} {mkxp L mah R mkyp R mop R} { drop $d $s 7.85 0 }

@@ -13,73 +13,73 @@ C {devices/iopin.sym} 0 200 0 0 {name=p6 lab=OLEB}
 C {devices/iopin.sym} 0 240 0 0 {name=p7 lab=DOUT}
 C {devices/iopin.sym} 0 280 0 0 {name=p8 lab=VDD}
 C {devices/iopin.sym} 0 320 0 0 {name=p9 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MAH l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MAH l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l8 lab=LEB}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l9 lab=AH}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l10 lab=VDD}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l11 lab=VDD}
 T {head, on with the sense latch so the inverters settle as it fires; off in standby, where SP and SN rest near mid-rail} 260 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 120 0 0 {name=MAP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 120 0 0 {name=MAP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 180 120 0 0 {name=l12 lab=SP}
 C {devices/lab_pin.sym} 220 150 0 0 {name=l13 lab=SPB}
 C {devices/lab_pin.sym} 220 90 0 0 {name=l14 lab=AH}
 C {devices/lab_pin.sym} 220 120 0 0 {name=l15 lab=VDD}
-T {isolating inverter on SP} 260 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 240 0 0 {name=MAN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {isolating inverter on SP; twice the first cut, as the drawn SP and SN carry 10 fF} 260 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 240 0 0 {name=MAN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 180 240 0 0 {name=l16 lab=SP}
 C {devices/lab_pin.sym} 220 210 0 0 {name=l17 lab=SPB}
 C {devices/lab_pin.sym} 220 270 0 0 {name=l18 lab=AF}
 C {devices/lab_pin.sym} 220 240 0 0 {name=l19 lab=VSS}
 T {isolating inverter on SP} 260 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 360 0 0 {name=MAF l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 360 0 0 {name=MAF l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 180 360 0 0 {name=l20 lab=LE}
 C {devices/lab_pin.sym} 220 330 0 0 {name=l21 lab=AF}
 C {devices/lab_pin.sym} 220 390 0 0 {name=l22 lab=VSS}
 C {devices/lab_pin.sym} 220 360 0 0 {name=l23 lab=VSS}
 T {foot, on with the sense latch} 260 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MBH l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MBH l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l24 lab=LEB}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l25 lab=BH}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l26 lab=VDD}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l27 lab=VDD}
 T {head, mirror: SN sees the same load as SP} 660 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 120 0 0 {name=MBP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 120 0 0 {name=MBP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 580 120 0 0 {name=l28 lab=SN}
 C {devices/lab_pin.sym} 620 150 0 0 {name=l29 lab=SNB}
 C {devices/lab_pin.sym} 620 90 0 0 {name=l30 lab=BH}
 C {devices/lab_pin.sym} 620 120 0 0 {name=l31 lab=VDD}
 T {isolating inverter on SN} 660 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 240 0 0 {name=MBN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 240 0 0 {name=MBN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 580 240 0 0 {name=l32 lab=SN}
 C {devices/lab_pin.sym} 620 210 0 0 {name=l33 lab=SNB}
 C {devices/lab_pin.sym} 620 270 0 0 {name=l34 lab=BF}
 C {devices/lab_pin.sym} 620 240 0 0 {name=l35 lab=VSS}
 T {isolating inverter on SN} 660 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 360 0 0 {name=MBF l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 360 0 0 {name=MBF l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 580 360 0 0 {name=l36 lab=LE}
 C {devices/lab_pin.sym} 620 330 0 0 {name=l37 lab=BF}
 C {devices/lab_pin.sym} 620 390 0 0 {name=l38 lab=VSS}
 C {devices/lab_pin.sym} 620 360 0 0 {name=l39 lab=VSS}
 T {foot, mirror} 660 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MTXN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MTXN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l40 lab=OLE}
 C {devices/lab_pin.sym} 1020 -30 0 0 {name=l41 lab=SPB}
 C {devices/lab_pin.sym} 1020 30 0 0 {name=l42 lab=X}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l43 lab=VSS}
-T {latch input gate} 1060 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 120 0 0 {name=MTXP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {latch input gate, 1 um to charge the drawn output latch within 0.3 ns at ss} 1060 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 120 0 0 {name=MTXP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 120 0 0 {name=l44 lab=OLEB}
 C {devices/lab_pin.sym} 1020 150 0 0 {name=l45 lab=SPB}
 C {devices/lab_pin.sym} 1020 90 0 0 {name=l46 lab=X}
 C {devices/lab_pin.sym} 1020 120 0 0 {name=l47 lab=VDD}
 T {latch input gate} 1060 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 240 0 0 {name=MTYN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 240 0 0 {name=MTYN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 240 0 0 {name=l48 lab=OLE}
 C {devices/lab_pin.sym} 1020 210 0 0 {name=l49 lab=SNB}
 C {devices/lab_pin.sym} 1020 270 0 0 {name=l50 lab=XB}
 C {devices/lab_pin.sym} 1020 240 0 0 {name=l51 lab=VSS}
 T {latch input gate, complement side} 1060 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 360 0 0 {name=MTYP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 360 0 0 {name=MTYP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 360 0 0 {name=l52 lab=OLEB}
 C {devices/lab_pin.sym} 1020 390 0 0 {name=l53 lab=SNB}
 C {devices/lab_pin.sym} 1020 330 0 0 {name=l54 lab=XB}
