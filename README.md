@@ -2,7 +2,7 @@
 
 KERSA is the read and write periphery, with its own 6T array, of a 256-bit SRAM macro (64 words of 4 bits) on IHP SG13G2. It uses sg13_lv devices only and runs at 100 MHz from 1.08 to 1.32 V over -40 to 105 C. Its bitlines rest at half VDD rather than at the supply. During equalize a complementary pass gate shorts BL to BLB and a weak restore pair ties both to VREF, a half-VDD bench reference fed through 5 kOhm into an on-macro reservoir. A read then only has to move one bitline of each pair by a few hundred millivolts from mid-rail, and the cell never sees a bitline at the supply. Its main figure is read yield at 1.08 V, given as read margin in sigma.
 
-Every figure in this README comes from the schematic (xschem leaf cells, hand-written SPICE above them); nothing has been drawn or extracted yet.
+One output bit's slice (four equalizers, the column mux, the write driver, the sense amplifier and the output stage) is drawn in Magic and signed off as a block of its own. Every bench that holds a slice simulates its extraction, and the rest of the macro is simulated from its schematic (xschem leaf cells, hand-written SPICE above them). Each figure below says which.
 
 ## Block diagram
 
@@ -54,7 +54,7 @@ The sequencer splits every 10 ns access into four 2.5 ns phases. Its outputs rea
 
 LE comes from a NOR of the SE line itself, so it rises only after both sample switches are open. OLE follows LE through gates, and the output inverters of kersa_dout conduct only while LE is high, so SA nodes resting near mid-rail in standby draw no current. Between reads, with LE low and OLE closed, weak pull-downs clear both inverter outputs, so the last read's data cannot kick the sense nodes when the next read fires.
 
-The word line rises about 0.4 ns before EQ falls. The equalized level is therefore taken where the read's word line opens, and the overlap is listed as open in `signoff/pending`.
+The word line rises only once EQ has fallen. kersa_ctrl drives WLEN as a NOR of the EQ line itself and the complement of the sequencer's WLEN, and WLEN gates the 16 row gates directly, so the address decodes during equalize and two stages lie between WLEN and the word line. EQ falls through one fall-skewed driver a slice. The equalize therefore ends where EQ falls, and the cell never fights the pass gate or the restore pair.
 
 ## Results
 
@@ -107,9 +107,31 @@ The plan's read budget at ss, 1.08 V, over the 100 samples of each temperature o
 | DOUT valid after the clock edge, ss | by 4.25 ns | 4.54 to 4.69 ns (row: 5.0 ns) | missed |
 | Write flip after the clock edge, ss | by 1.75 ns, sigma near 0.05 ns | 1.51 mean, 1.58 at worst at -40 C; 1.67 mean, 1.77 at worst at 105 C; sigma 0.027 and 0.037 ns | mean met, worst sample 0.02 ns over |
 | Read noise margin | mean >= 6 sigma at every corner | fs least: 106.1 mV mean, 14.2 mV sigma, 7.5 sigma; ff most: 18.6 sigma | met |
-| Supply current, tt | <= 250 uA | 323.7 uA (row: 400 uA) | missed |
+| Supply current, tt, macro | <= 100 uA | 201.8 uA: control drivers 161.4 (they charge the EQ, EQB, SE, LE, RST, OLE, WEN and column-select lines with the gates and extracted wires of the slices and equalizers on them), slices 23.7 (sense amplifiers, output stages and write drivers; the bitline charge that a read takes to ground comes back through VREF), row decoder and word lines 8.9, array 7.8, and VREF 5.1 more from the bench reference (power split bench) | missed |
+| Supply current, tt, sequencer | <= 150 uA | 182.6 uA: 158.3 in the sequencer's cells (phase counter and window registers on the 400 MHz CLK4, command registers once a cycle; not split further), 24.3 in the buffers that drive its outputs (power split bench) | missed |
+| Supply current, tt, sum | <= 250 uA | 384.5 uA (power split bench; the row holds 400 uA) | missed |
 | Standby, ff, 1.32 V, 105 C | <= 1 uA (stretch) | 3.46 uA | missed |
 | CPU | whole CI about 65 minutes on 8 cores | 74 minutes for `make test` in R1; see `doc/benchmark.md` | missed |
+
+## Layout
+
+One output bit's slice is drawn: four kersa_eq, kersa_colmux, kersa_wdrv, kersa_sa and kersa_dout, with the bitlines entering at the top (the array side) and DOUT and the control lines leaving at the bottom. `layout/kersa_slice.tcl` places the kit's own sg13_lv device generators in Magic and draws the wiring by coordinates. Gates connect upwards and drains and sources downwards on Metal2 stubs to Metal3 tracks between the device rows; Metal4 carries the nets that span rows, and Metal5 the control lines and the VDD and VSS straps at the edges.
+
+| Figure | Value |
+|---|---|
+| Column pitch | 3.2 um, estimated, not drawn: nine Metal1 tracks across a 6T cell (BL, BLB, VDD, VSS, the two storage nodes and their cross-couple, and the spaces between) at the 0.34 um pitch of M1.a and M1.b make 3.06 um, rounded up |
+| Slice | four column pitches, 12.8 x 60.35 um, 772.5 um2 |
+| DRC (the kit's KLayout deck) | 0 errors, `signoff run signoff/slice.toml` |
+| LVS (netgen, against `spice/kersa_slice.sp` without ideal elements) | match, same run |
+| Extracted loads | DL 13.3 fF, DLB 13.7 fF, SP 10.4 fF, SN 10.2 fF |
+
+Matching follows the plan's layout section. The latch pairs and the input switches of kersa_sa are mirrored about the slice's vertical axis, with a dummy device at each end of every matched row; SP and SN, and DL and DLB, run as mirror images of equal length; the inverter pairs of kersa_dout are mirrored; and BL and BLB of every column see mirrored legs of the equalizer and the mux. Every device row sits on a rail with substrate or well taps, and every port is labelled on metal in the top cell.
+
+![The drawn slice](doc/kersa_slice_layout.png)
+
+The PNG is rendered from `build/layout/kersa_slice.gds` by `scripts/layout_png.py` with the klayout module (`$PYTHON_EXE scripts/layout_png.py`), and is committed with its generator. No GDS or extraction is committed.
+
+The slice's own row, equalize_residual on `benches/slice.sp`, drives every control line from a kit buffer, loads each bitline with 200 Ohm of wire and 7.6 fF (16 cell junctions and the wire), feeds VREF through 5 kOhm into its MIM reservoir, writes column 0 with 1 and then 0 rail to rail through the write driver, loads DOUT with a kit flip-flop's D input and 10 fF, and takes the largest BL-BLB or DL-DLB difference where EQ falls. The planted layout fault `latch_sn_via` (`tests/faults/latch_sn_via.patch`) leaves out the via that joins one latch device's drain to SN, a slip of the kind made when a via stack is moved, and the slice's configuration catches it.
 
 ## Building and testing
 
@@ -117,10 +139,18 @@ Two commands cover the work:
 
 ```
 make sim     # checkerboard and its inverse on the whole macro at typical, with a PNG of DOUT
-make test    # what CI runs: build, tcltest tests, signoff run on signoff/kersa.toml
+make test    # what CI runs: build, tcltest tests, signoff run on signoff/slice.toml and signoff/kersa.toml
 ```
 
-`make` builds the xschem netlists with the kit's xschemrc, the array netlist (typed out by `scripts/gen_array.tcl`, committed beside it), the Icarus image of the sequencer for ngspice's d_cosim, and its Yosys netlist on sg13g2_stdcell with a SPICE wrapper. The tools needed are ngspice with XSPICE and OSDI, xschem, Icarus Verilog, Yosys, tclsh with tcltest, and `signoff`.
+`make` builds the xschem netlists with the kit's xschemrc, the array netlist (typed out by `scripts/gen_array.tcl`, committed beside it), the Icarus image of the sequencer for ngspice's d_cosim, its Yosys netlist on sg13g2_stdcell with a SPICE wrapper, and the drawn slice (`make layout`, Magic with the kit's magicrc, into `build/layout/`). The tools needed are ngspice with XSPICE and OSDI, xschem, Icarus Verilog, Yosys, Magic, tclsh with tcltest, and `signoff`; sign-off runs the kit's KLayout DRC deck and netgen itself.
+
+Three runs are kept out of CI, each for a figure that CI does not hold:
+
+```
+make crossings     # each block's shortest bench once, nominal, at the crossings of the ranges; see doc/crossings.md
+make power-split   # the power bench with every block on its own supply source, at tt
+make layout        # the drawn slice alone
+```
 
 `signoff` is the project's sign-off tool and is needed to run the checks. Only a last line of SIGNOFF PASS is signed off. Until then the run ends in SIGNOFF OPEN, and every row that is not yet met, or not yet built, is listed in `signoff/pending` with its reason. CI prints that list after every run.
 
@@ -132,7 +162,11 @@ make test    # what CI runs: build, tcltest tests, signoff run on signoff/kersa.
 | `spice/` | rowdec, ctrl, slice, macro, the generated array, and the sequencer harness for d_cosim |
 | `rtl/` | phase sequencer |
 | `benches/` | ngspice decks, their access lists (`*.ops`) and the march command bench |
-| `scripts/` | stimulus writer, array generator, plotter and the Tcl measurements |
-| `signoff/` | sign-off configuration, the locked rows, and the pending list |
-| `tests/` | tcltest tests, their inputs, and the planted fault |
-| `doc/` | design review findings, design failures, CPU benchmark, plots |
+| `scripts/` | stimulus writer, array generator, plotter, the Tcl measurements, and the layout PNG writer (klayout module) |
+| `layout/` | Magic Tcl script of the drawn output-bit slice |
+| `signoff/` | sign-off configurations of the macro and the slice, the locked rows, and the pending list |
+| `crossings/` | configurations that add the passive crossings for `make crossings` |
+| `analysis/` | configuration of the power split bench, outside CI |
+| `mk/` | parts of the Makefile: netlists, stimulus, d_cosim, synthesis, layout, crossings, analysis |
+| `tests/` | tcltest tests, their inputs, and the planted faults (a cell fault and a layout fault) |
+| `doc/` | design review findings, design failures, CPU benchmark, crossings, plots and the layout PNG |
