@@ -1,11 +1,13 @@
 KERSA design review findings
 ============================
 
-The nine findings of the plan's design review, and the cases of its second
-reading, in this project's words. Each row says how the circuit answers the
-case and which bench or test of this repository covers it. The rows come from
-reading the review; the status column says what has been run on the
-schematic, and the README's table of results names the runs.
+The nine findings of the plan's design review, the cases of its second
+reading, and the cases of the reviews of the first landing and of the plan
+for the drawn slice, in this project's words. Each row says how the circuit
+answers the case and which bench, test or run of this repository covers it.
+The rows come from reading the review. The README's table of results names
+the runs; the benches that hold a slice simulate its extraction, and the rest
+of the macro is simulated from its schematic.
 
 Findings of the design review
 -----------------------------
@@ -157,7 +159,8 @@ Cases of the review of the first landing
        10%, and the write margin at ss, 105 C stayed at 0.78 ns nominal.
      - drift prints the least gap of its reads (eq_wl_gap, every corner);
        mc prints it over two reads and a write (eq_wl_gap_access, 100
-       samples at ss and both temperatures)
+       samples at ss and both temperatures); ``make crossings`` gave 0.15
+       to 0.35 ns at the six crossings (``doc/crossings.md``)
    * - 11
      - drift at sf and fs. Both ends of the equalized level's range came
        from the equalize before the first read, after the reset cycle.

@@ -61,3 +61,9 @@ EQ now has a first stage of two control drivers and one fall-skewed driver a sli
 In the CI run of the first landing both ends of the equalized level's range, 0.586 VDD at sf and 0.458 at fs, came from the equalize before the first read. The sequencer's outputs stay low until the first CLK4 edge applies its reset, so the operating point of drift was solved with EQ off. With no initial condition on them, the bitlines floated at their leakage levels there. In a 25 ns copy of the drift deck at sf, 1.08 V, -40 C (`/work/runs/main/reset`, schematic, not kept) BL1 stood at 0.84 VDD and BL0 at 0.56 VDD at time zero. The first equalize shared that charge into the VREF reservoir, which its 5 kOhm path returns with a 12 ns time constant, so the level at the end of the reset cycle was 0.53 VDD with VREF at 0.53 VDD.
 
 drift now sets VREF, the reservoir's inner node and all 32 bitlines to half VDD, as mc and the whole-macro benches do, and the same copy then stood at 0.506 VDD when EQ fell. The row also counts only the equalizes after the first read, and prints the levels before the first read and after the 100th beside it; a 101st read ends the equalize after the 100th.
+
+## Access time at ss within 0.1 ns of the DOUT sample on the extracted slice
+
+Once mc simulated the extracted slice, its nominal access at ss, 1.08 V read 4.91 ns at -40 C and 4.97 ns at 105 C (`signoff sim signoff/kersa.toml mc --corner ss --at vdd=1.08 --at temp=T --samples 0`, extracted slice), against 4.54 to 4.69 ns over the 100 samples of each temperature on the schematic in run R1. The row holds 5.0 ns, and the march samples DOUT 5.0 ns after the edge, so mismatch would have taken the worst samples over it. The first inverters and pass gates of kersa_dout had been sized on the schematic with 1 um pmos and 0.5 um nmos, for the slice's estimated wire loads; the extraction puts 10.4 and 10.2 fF on SP and SN and its own wire on the stage's inner nodes and on DOUT's path.
+
+The head, pull-up, pull-down and foot devices of both first inverters now take 2 um pmos and 1 um nmos, and the pass gates 1 um, with the layout's widths matched. The same command then read 4.77 ns at -40 C and 4.82 ns at 105 C, and the write margin stayed at 0.879 and 0.779 ns; the slice still passes DRC and LVS.
