@@ -11,8 +11,8 @@ CROSSING_ss_bcs := ss_bcs 1.08 -40 crossings/kersa_crossings.toml crossings/slic
 CROSSING_ff_wcs := ff_wcs 1.32 105 crossings/kersa_crossings.toml crossings/slice_crossings.toml
 CROSSINGS := ss_1v32 ff_1v08 sf_1v32 fs_1v32 ss_bcs ff_wcs
 
-# The slice bench joins once it and its configuration are in the tree.
-SLICE_CROSSINGS := $(if $(wildcard benches/slice.sp signoff/slice.toml),ss_1v32 ff_1v08 ss_bcs ff_wcs)
+# the slice's configuration holds tt, ss and ff, so its bench crosses ss and ff only
+SLICE_CROSSINGS := ss_1v32 ff_1v08 ss_bcs ff_wcs
 
 # short benches first, then the drift runs
 CROSSING_RUNS := $(foreach crossing,$(CROSSINGS),$(crossing).mc $(crossing).rnm) \
