@@ -1,6 +1,6 @@
 # CPU benchmark
 
-Simulation cost of each bench on this machine (8 cores), one thread a ngspice run, all on the schematic. The minutes are wall-clock time of `signoff sim`, `make sim` and CI runs made while other runs shared the machine, noted in the load column, so they are upper bounds of a quiet machine. The one-corner runs came before the last change to the cell, which changed no device count. Devices are the MOSFETs of the flattened deck, stdcells included, counted from each run's deck. mc is listed at ss, the corner where it runs; the other benches at the corner of their rows or at tt. This is a record, not a timed test.
+Simulation cost of each bench on this machine (8 cores), one thread a ngspice run. The one-corner runs and the trades ran on the schematic; CI runs R2 and R3 at the end simulate the extracted slice in every bench that holds one. The minutes are wall-clock time of `signoff sim`, `make sim` and CI runs made while other runs shared the machine, noted in the load column, so they are upper bounds of a quiet machine. The one-corner runs came before the last change to the cell, which changed no device count. Devices are the MOSFETs of the flattened deck, stdcells included, counted from each run's deck. mc is listed at ss, the corner where it runs; the other benches at the corner of their rows or at tt. This is a record, not a timed test.
 
 ## Benches at one corner
 
@@ -158,7 +158,7 @@ Here reltol 2e-3 and 5e-3 fail, at 0.0013 and 0.0028 of VDD, and only KLU passes
 
 ### Not run
 
-The trades ran nominal and on the schematic only, without the extracted slice. The bridge edge trades ran at tt only. The march with the new settings ran whole at tt and ss for rows 0 to 3, and not at ff, sf or fs, nor for rows 4 to 15, and CI was not run again. mc keeps its settings, because its access and flip times need fine steps near their edges, and none of its trades were measured. The references were not checked against a 5 ps run.
+The trades ran nominal and on the schematic only, without the extracted slice. The bridge edge trades ran at tt only. The march with the new settings ran whole at tt and ss for rows 0 to 3, and not at ff, sf or fs, nor for rows 4 to 15, before CI runs R2 and R3 ran it whole at all five corners. mc keeps its settings, because its access and flip times need fine steps near their edges, and none of its trades were measured. The references were not checked against a 5 ps run.
 
 ## Whole CI
 
@@ -174,5 +174,21 @@ The first CI run on a clean clone (`bash .ci/run` with an empty HOME, 2026-12-25
 | standby | 1 | 12.4 |
 
 The second CI run, run R1 of the README, on the commit with the cell's 0.20 um access device, took 74 minutes for `make test` and 589 core minutes, and ended in SIGNOFF OPEN.
+
+### Runs R2 and R3, extracted slice
+
+Runs R2 (commit 5ab70d8) and R3 (commit 1c84949) of the README ran `bash .ci/run` with an empty HOME on a clean clone, one after the other on a quiet machine, with the extracted slice in mc, drift, the march, power and standby, the march at reltol 3e-3 with a 200 ps step limit and drift on KLU. Both took 61 minutes for `make test`. R2's CPU line read zero, because `times` ran in the subshell of a pipeline, which has no children; CI now writes it from its own shell. R3's processes took 465.2 minutes of user and 1.5 of system time, 467 core minutes, against 589 in R1. The minutes of each bench in R3, from the times of its files:
+
+| Bench | Runs | Minutes | Timepoints a run | Simultaneous with |
+|---|---|---|---|---|
+| slice sign-off | DRC, LVS, extraction, 3 slice runs, 1 fault | 0.5 | - | nothing |
+| mc | 201 | 0.62 to 1.22 a run, median 0.72; 19 for all, 14:02 to 14:21 | 2,312 to 2,515 | 8 runs at a time |
+| rnm | 500 and 500 for the fault | under 0.02 a run; the 500 of the row between 14:20 and 14:21 | - | the last mc runs |
+| drift | 5 | 24 to 26 | 23,162 to 25,027 in 1,032 ns (22.4 to 24.3 a ns) | drift and march, 14:21 to 14:47 |
+| march | 5, four ngspice runs each | 24 to 25 at tt, ss and ff; 13 to 14 at sf and fs, which started when a drift ended | - | drift and march, then power and standby |
+| power | 1 | 16 | 7,701 | the last two march corners |
+| standby | 1 | 8 | 4,301 | the last two march corners |
+
+Sign-off runs eight benches at a time and counts a march corner as one, so from 14:21 five drift runs and three march corners (twelve ngspice runs) share the eight cores, and the last two march corners start only at 14:45. The march and drift together take 40 of the 61 minutes.
 
 The whole run is over the 30-minute aim and within CI's 120 minutes; this stands in the pending list as ci_time. The march at five corners takes about half of the core minutes, as the plan foresaw. Its 27 timepoints a ns were over the plan's budget of 20 until the step and tolerance trades above brought it to 16.7 at tt.

@@ -67,3 +67,18 @@ drift now sets VREF, the reservoir's inner node and all 32 bitlines to half VDD,
 Once mc simulated the extracted slice, its nominal access at ss, 1.08 V read 4.91 ns at -40 C and 4.97 ns at 105 C (`signoff sim signoff/kersa.toml mc --corner ss --at vdd=1.08 --at temp=T --samples 0`, extracted slice), against 4.54 to 4.69 ns over the 100 samples of each temperature on the schematic in run R1. The row holds 5.0 ns, and the march samples DOUT 5.0 ns after the edge, so mismatch would have taken the worst samples over it. The first inverters and pass gates of kersa_dout had been sized on the schematic with 1 um pmos and 0.5 um nmos, for the slice's estimated wire loads; the extraction puts 10.4 and 10.2 fF on SP and SN and its own wire on the stage's inner nodes and on DOUT's path.
 
 The head, pull-up, pull-down and foot devices of both first inverters now take 2 um pmos and 1 um nmos, and the pass gates 1 um, with the layout's widths matched. The same command then read 4.77 ns at -40 C and 4.82 ns at 105 C, and the write margin stayed at 0.879 and 0.779 ns; the slice still passes DRC and LVS.
+
+## Read at 1.0 V too late for its DOUT sample on the extracted slice
+
+The stretch row low_supply_read, met on the schematic in run R1, reads 0 passes in CI run R2, where mc simulates the extracted slice. At ss, 1.0 V, 27 C both reads resolve correctly with 368 and 361 mV of split, but DOUT crosses 20% of VDD 5.24 ns after the edge, past the sample 5.0 ns after it. A copy of that run's deck with the control lines measured (`/work/runs/main/lowsupply`, extracted slice, nominal, not kept) put the 50% points, from the clock edge, at:
+
+| Event | ns |
+|---|---|
+| SE's input from the sequencer falls | 3.15 |
+| SE line falls | 3.44 |
+| LE rises | 3.87 |
+| OLE rises | 4.48 |
+| SP-SN reaches 0.5 V | 4.55 |
+| DOUT at 50% | 5.18 |
+
+The sense latch takes 0.68 ns from LE to half a volt and the output stage 0.63 ns from there to DOUT, against 0.43 ns from the SE line to LE. The extraction's wire on SP, SN and the output stage's nodes adds to both; the output stage's resizing took 0.14 ns off at 1.08 V but not enough at 1.0 V. Not mended yet: the row is a stretch row that gates nothing, and it stands in the pending list with its figure. The levers are a faster LE (one driver a slice, as for EQ) and a stronger latch tail in the drawn slice.
