@@ -84,28 +84,31 @@ Xcsb2 CSP2 CSB2 VDD VSS kersa_ctrldrv
 Xcsb3 CSP3 CSB3 VDD VSS kersa_ctrldrv
 
 * wiring to the slice row
-* The lines cross the four slices inside the slices' extraction, so only the
-* short run from this block to the first slice is estimated here. WLEN runs
-* along the 16 row gates of the decoder.
-CEQ EQ VSS 5f
-CEQB EQB VSS 5f
+* The slices' extraction holds each line's run inside a slice, but not the bus
+* that joins the four slices to this block: about 56 um (four 12.8 um slices
+* and the run to the first) of Metal4, 0.2 um lines at the slices' 0.45 um
+* line pitch. The kit's Magic extraction rules give about 0.06 fF/um to the
+* substrate and 0.16 fF/um to each neighbour, so about 20 fF a line. WLEN
+* runs along the 16 row gates of the decoder.
+CEQ EQ VSS 20f
+CEQB EQB VSS 20f
 CWLEN WLEN VSS 20f
-CSE SE VSS 5f
-CSEB SEB VSS 5f
-CLE LE VSS 5f
-CLEB LEB VSS 5f
-CRST RST VSS 5f
-CRSTB RSTB VSS 5f
-COLE OLE VSS 5f
-COLEB OLEB VSS 5f
-CWEN WEN VSS 5f
-CWENB WENB VSS 5f
-CCS0 CS0 VSS 5f
-CCS1 CS1 VSS 5f
-CCS2 CS2 VSS 5f
-CCS3 CS3 VSS 5f
-CCSB0 CSB0 VSS 5f
-CCSB1 CSB1 VSS 5f
-CCSB2 CSB2 VSS 5f
-CCSB3 CSB3 VSS 5f
+CSE SE VSS 20f
+CSEB SEB VSS 20f
+CLE LE VSS 20f
+CLEB LEB VSS 20f
+CRST RST VSS 20f
+CRSTB RSTB VSS 20f
+COLE OLE VSS 20f
+COLEB OLEB VSS 20f
+CWEN WEN VSS 20f
+CWENB WENB VSS 20f
+CCS0 CS0 VSS 20f
+CCS1 CS1 VSS 20f
+CCS2 CS2 VSS 20f
+CCS3 CS3 VSS 20f
+CCSB0 CSB0 VSS 20f
+CCSB1 CSB1 VSS 20f
+CCSB2 CSB2 VSS 20f
+CCSB3 CSB3 VSS 20f
 .ends
