@@ -82,11 +82,18 @@ meas tran bl_one find v(column) when v(eq)=$&mid fall=2
 meas tran bl_zero find v(column) when v(eq)=$&mid fall=3
 meas tran dl_one find v(split) when v(eq)=$&mid fall=2
 meas tran dl_zero find v(split) when v(eq)=$&mid fall=3
+* the writes themselves, so that a write that never swung the column cannot
+* pass as a small residual
+meas tran bl_written_one find v(column) at=7.4n
+meas tran bl_written_zero find v(column) at=17.4n
+let swing = bl_written_one
+let swing = swing + (-bl_written_zero - swing) * (-bl_written_zero lt swing)
+let write_swing_frac = swing / vdd
 let residual = abs(bl_one)
 let residual = residual + (abs(bl_zero) - residual) * (abs(bl_zero) gt residual)
 let residual = residual + (abs(dl_one) - residual) * (abs(dl_one) gt residual)
 let residual = residual + (abs(dl_zero) - residual) * (abs(dl_zero) gt residual)
 let eq_residual_mv = 1000 * residual
-print eq_residual_mv
+print eq_residual_mv write_swing_frac
 .endc
 .end
