@@ -133,7 +133,7 @@ One output bit's slice is drawn: four kersa_eq, kersa_colmux, kersa_wdrv, kersa_
 | Slice | four column pitches, 12.8 x 60.35 um, 772.5 um2 |
 | DRC (the kit's KLayout deck) | 0 errors, `signoff run signoff/slice.toml` |
 | LVS (netgen, against `spice/kersa_slice.sp` without ideal elements) | match, same run |
-| Extracted loads | DL 13.3 fF, DLB 13.7 fF, SP 10.4 fF, SN 10.2 fF |
+| Extracted loads | DL 13.3 fF, DLB 13.7 fF, SP 10.2 fF, SN 10.0 fF, each bitline 2.8 fF, wire and coupling capacitance summed from the extraction of the last `signoff run signoff/slice.toml` |
 
 Matching follows the plan's layout section. The latch pairs and the input switches of kersa_sa are mirrored about the slice's vertical axis, with a dummy device at each end of every matched row; SP and SN, and DL and DLB, run as mirror images of equal length; the inverter pairs of kersa_dout are mirrored; and BL and BLB of every column see mirrored legs of the equalizer and the mux. Every device row sits on a rail with substrate or well taps, and every port is labelled on metal in the top cell.
 

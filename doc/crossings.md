@@ -21,7 +21,7 @@ with its log in `build/crossings/CROSSING.BENCH.log`, which starts with the comm
 
 ## Run
 
-`make crossings` on a clone of commit 559a03e ("make crossings: each block's shortest bench once at the crossings the ranges allow, passives against transistors"), started 2026-12-25 12:03 UTC, two runs at a time beside up to three other ngspice runs on the machine's 8 cores; it took 48 minutes and 88 core minutes of ngspice. Every bench that holds a slice printed slice_extracted=1: mc and drift simulated the extracted slice, with the rest of the macro from its schematic, and the slice bench the extracted slice alone. Each figure below is from that run.
+`make crossings` on a clone of commit 559a03e ("make crossings: each block's shortest bench once at the crossings the ranges allow, passives against transistors"), started 2026-12-25 12:03 UTC, two runs at a time beside up to three other ngspice runs on the machine's 8 cores; it took 48 minutes and 88 core minutes of ngspice. Every bench that holds a slice printed slice_extracted=1: mc and drift simulated the extracted slice, with the rest of the macro from its schematic, and the slice bench the extracted slice alone. Each figure below is from that run, except the mc figures, which were run again on a later commit as their section says.
 
 ## mc: read, write and equalize
 
@@ -29,14 +29,16 @@ The mc bench writes 1 to row 1, reads 0 from row 0, writes 1 to row 0, writes 0 
 
 | Crossing | Margin, read of 0 (mV) | Margin, read of 1 (mV) | Access (ns) | Write margin (ns) | Reads correct | Equalize residual (mV) | EQ to WL gap (ns) | Seconds |
 |---|---|---|---|---|---|---|---|---|
-| ss_1v32 | 640.9 | 638.3 | 4.064 | 1.265 | 1 | 2.69 | 0.193 | 74 |
-| ff_1v08 | 538.3 | 539.1 | 4.206 | 1.133 | 1 | 2.25 | 0.219 | 57 |
-| sf_1v32 | 663.2 | 661.9 | 3.925 | 1.319 | 1 | 2.60 | 0.164 | 72 |
-| fs_1v32 | 710.3 | 711.1 | 3.997 | 1.279 | 1 | 2.43 | 0.185 | 64 |
-| ss_bcs | 454.2 | 450.7 | 4.766 | 0.876 | 1 | 4.13 | 0.327 | 70 |
-| ff_wcs | 741.8 | 742.9 | 3.857 | 1.322 | 1 | 2.54 | 0.152 | 62 |
+| ss_1v32 | 640.8 | 638.4 | 4.116 | 1.261 | 1 | 2.55 | 0.191 | 60 |
+| ff_1v08 | 538.6 | 539.7 | 4.268 | 1.127 | 1 | 2.12 | 0.217 | 52 |
+| sf_1v32 | 663.4 | 662.0 | 3.969 | 1.314 | 1 | 2.46 | 0.162 | 53 |
+| fs_1v32 | 710.7 | 711.3 | 4.055 | 1.277 | 1 | 2.26 | 0.184 | 57 |
+| ss_bcs | 454.1 | 451.0 | 4.846 | 0.873 | 1 | 4.31 | 0.325 | 63 |
+| ff_wcs | 742.0 | 743.3 | 3.903 | 1.316 | 1 | 2.38 | 0.151 | 55 |
 
-Limits that a single nominal run can be held to: access at most 5 ns, write margin above 0, every read correct, equalize residual at most 10 mV, gap at least 0. All are met. The slowest access and the least write margin are at ss_bcs, 4.766 and 0.876 ns, which is ss at 1.08 V, -40 C with the MIM reservoir and the resistors at their best case; the CI corner ss at -40 C with them at the worst case gave 4.766 and 0.879 ns nominal on the same tree (`signoff sim signoff/kersa.toml mc --corner ss --at vdd=1.08 --at temp=-40 --samples 0` on the tree of commit d258131, extracted slice), so the passives barely move the read.
+Limits that a single nominal run can be held to: access at most 5 ns, write margin above 0, every read correct, equalize residual at most 10 mV, gap at least 0. All are met. The slowest access and the least write margin are at ss_bcs, 4.846 and 0.873 ns, which is ss at 1.08 V, -40 C with the MIM reservoir and the resistors at their best case; the CI corner ss at -40 C with them at the worst case gave 4.848 and 0.873 ns nominal on the same tree (`signoff sim signoff/kersa.toml mc --corner ss --at vdd=1.08 --at temp=-40 --samples 0`, extracted slice), so the passives barely move the read.
+
+These mc figures are from a second run of the six mc crossings, `make build/crossings/CROSSING.mc.log` on commit e13b6b8, started 2026-12-25 15:09 UTC, eight runs at a time. Between the two runs the control lines gained the estimated bus that joins the four slices (20 fF a line instead of 5 fF), which moved the access 0.04 to 0.08 ns later. On commit 559a03e the same crossings read 3.857 to 4.766 ns of access and 0.876 to 1.322 ns of write margin.
 
 ## rnm: read noise margin of the cell
 
@@ -77,4 +79,4 @@ The slice's row equalize_residual (at most 10 mV) is met. The slice bench runs a
 
 ## Not run
 
-The crossings ran nominal only, with no mismatch samples, so they hold no sigma figure; read_margin and write_margin in sigma are CI's, at the five corners. The march, power and standby benches did not run at the crossings: the march takes about 15 minutes a run at one corner, and the power and standby rows hold at tt and at ff, 1.32 V, 105 C, a corner of CI. The slice bench did not run at sf_1v32 and fs_1v32. No block stopped working and no row was missed, so nothing was mended and no crossing is listed in `signoff/pending`.
+The crossings ran nominal only, with no mismatch samples, so they hold no sigma figure; read_margin and write_margin in sigma are CI's, at the five corners. The march, power and standby benches did not run at the crossings: the march takes about 15 minutes a run at one corner, and the power and standby rows hold at tt and at ff, 1.32 V, 105 C, a corner of CI. The slice bench did not run at sf_1v32 and fs_1v32. drift was not run again after the control bus estimate grew from 5 to 20 fF a line (commit b514c13); rnm and the slice bench hold no control block, so that change does not reach them. No block stopped working and no row was missed, so nothing was mended and no crossing is listed in `signoff/pending`.
