@@ -85,7 +85,7 @@ Findings of the design review
      - misses standby_current (stretch)
      - One device of each static gate and driver is 0.2 um long. The cell
        keeps 0.13 um pull-ups, as a 0.25 um pull-up cost read noise margin
-       at fs, and standby reads 3.65 uA in CI run R3 (open in the pending list).
+       at fs, and standby reads 3.65 uA in CI run R4 (open in the pending list).
      - ``benches/standby.sp``
    * - 9
      - Clock-referenced figures at ss, with the sequencer switching at the

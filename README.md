@@ -58,42 +58,45 @@ The word line rises only once EQ has fallen. kersa_ctrl drives WLEN as a NOR of 
 
 ## Results
 
-Figures from run R3, named under the table, one run each unless the row names samples. Where a row holds at several corners, temperatures or samples, the figure is the worst and the brackets give the range. The netlist column says what was simulated: "extracted slice" means the bench simulated the Magic extraction of the drawn slice (every such bench printed slice_extracted, 1), with the rest of the macro from its schematic; sign-off's own status words say "on the schematic" for these as well, because the other cells have no layout.
+Figures from run R4, named under the table, one run each unless the row names samples. Where a row holds at several corners, temperatures or samples, the figure is the worst and the brackets give the range. The netlist column says what was simulated: "extracted slice" means the bench simulated the Magic extraction of the drawn slice (every such bench printed slice_extracted, 1), with the rest of the macro from its schematic; sign-off's own status words say "on the schematic" for these as well, because the other cells have no layout.
 
 | Row | Limit | Figure | Conditions | Netlist | Run | Status |
 |---|---|---|---|---|---|---|
-| read_margin | max 0.2222 sigma/mean | 0.02332 sigma/mean (0.014401 to 0.02332) | ss temp=105, sigma/mean of 100 samples | extracted slice | R3 | met |
-| read_margin_mean | min 0 mV | 430.41 mV (430.41 to 456.05) | ss temp=105, mean of 100 samples | extracted slice | R3 | met |
-| access_time | max 5 ns | 4.8756 ns (4.7276 to 4.8756) | ss temp=105 sample 28 | extracted slice | R3 | met |
-| write_margin | max 0.2222 sigma/mean | 0.025042 sigma/mean (0.01701 to 0.025042) | ss temp=105, sigma/mean of 100 samples | extracted slice | R3 | met |
-| write_margin_mean | min 0 ns | 0.77307 ns (0.77307 to 0.87411) | ss temp=105, mean of 100 samples | extracted slice | R3 | met |
-| read_noise_margin | max 0.2222 sigma/mean | 0.1344 sigma/mean (0.054039 to 0.1344) | fs, the worst of five corners, 100 samples each | schematic (the cell alone) | R3 | met |
-| read_noise_margin_mean | min 0 mV | 106.15 mV (106.15 to 204.8) | fs, the least of five corners, 100 samples each | schematic (the cell alone) | R3 | met |
-| equalized_level | min 0.35, max 0.65 VDD | 0.39066 VDD (0.39066 to 0.40712) | fs, the farthest from half of five corners, the equalizes after reads 1 to 100 | extracted slice | R3 | met |
-| march_typical | min 512, max 512 bits | 512 bits | tt | extracted slice | R3 | met |
-| march | min 512, max 512 bits | 512 bits at each corner | tt, ss, ff, sf, fs | extracted slice | R3 | met |
-| supply_current | max 400 uA | 384.46 uA (macro 201.82, sequencer and buffers 182.64) | tt | extracted slice | R3 | met |
-| standby_current | max 1 uA | 3.6452 uA | ff | extracted slice | R3 | missed (stretch) |
-| low_supply_read | min 1 pass | 0 passes | ss temp=27 vdd=1.0 | extracted slice | R3 | missed (stretch) |
+| read_margin | max 0.2222 sigma/mean | 0.024976 sigma/mean (0.014197 to 0.024976) | ss temp=105, sigma/mean of 100 samples | extracted slice | R4 | met |
+| read_margin_mean | min 0 mV | 430.64 mV (430.64 to 456.26) | ss temp=105, mean of 100 samples | extracted slice | R4 | met |
+| access_time | max 5 ns | 4.9615 ns (4.8094 to 4.9615) | ss temp=105 sample 27 | extracted slice | R4 | met |
+| write_margin | max 0.2222 sigma/mean | 0.025369 sigma/mean (0.017065 to 0.025369) | ss temp=105, sigma/mean of 100 samples | extracted slice | R4 | met |
+| write_margin_mean | min 0 ns | 0.76684 ns (0.76684 to 0.8696) | ss temp=105, mean of 100 samples | extracted slice | R4 | met |
+| read_noise_margin | max 0.2222 sigma/mean | 0.1344 sigma/mean (0.054039 to 0.1344) | fs, the worst of five corners, 100 samples each | schematic (the cell alone) | R4 | met |
+| read_noise_margin_mean | min 0 mV | 106.15 mV (106.15 to 204.8) | fs, the least of five corners, 100 samples each | schematic (the cell alone) | R4 | met |
+| equalized_level | min 0.35, max 0.65 VDD | 0.38905 VDD (0.38905 to 0.40384) | fs, the farthest from half of five corners, the equalizes after reads 1 to 100 | extracted slice | R4 | met |
+| march_typical | min 512, max 512 bits | 512 bits | tt | extracted slice | R4 | met |
+| march | min 512, max 512 bits | 512 bits at each corner | tt, ss, ff, sf, fs | extracted slice | R4 | met |
+| supply_current | max 400 uA | 401.02 uA (macro 218.38, sequencer and buffers 182.64) | tt | extracted slice | R4 | missed, pending |
+| standby_current | max 1 uA | 3.6453 uA | ff | extracted slice | R4 | missed (stretch) |
+| low_supply_read | min 1 pass | 0 passes | ss temp=27 vdd=1.0 | extracted slice | R4 | missed (stretch) |
 | model_access | max 10 % | - | - | - | - | not built yet, pending |
 | logic_bench | max 0 count | - | - | - | - | not built yet, pending |
 | logic_reset | max 0 count | - | - | - | - | not built yet, pending |
 | flow_routing | max 0 count | - | - | - | - | not built yet, pending |
 | flow_slack_slow | min 0 ns | - | - | - | - | not built yet, pending |
 | flow_slack_fast | min 0 ns | - | - | - | - | not built yet, pending |
-| read_margin_one | max 0.2222 sigma/mean | 0.023706 sigma/mean (0.016837 to 0.023706) | ss temp=105, sigma/mean of 100 samples | extracted slice | R3 | met |
-| read_margin_one_mean | min 0 mV | 425.1 mV (425.1 to 447.48) | ss temp=105, mean of 100 samples | extracted slice | R3 | met |
-| equalize_residual | max 10 mV | 5.8464 mV (1.6103 to 5.8464) | ss temp=-40 sample 14 | extracted slice | R3 | met |
-| eq_wl_gap | min 0 ns | 0.17164 ns (0.17164 to 0.34847) | ff, the least of five corners, over 101 reads | extracted slice | R3 | met |
-| eq_wl_gap_access | min 0 ns | 0.31324 ns (0.31324 to 0.35092) | ss temp=-40 sample 68, over two reads and a write | extracted slice | R3 | met |
-| slice_extracted_mc, _drift, _march, _power, _standby | min 1 flag | 1 in every run | every run of each bench | extracted slice | R3 | met |
-| slice: equalize_residual | max 10 mV | 3.1173 mV (2.3673 to 3.1173) | ss, the worst of tt, ss and ff; slice bench, rail-to-rail writes through the write driver | extracted slice alone | R3 | met |
+| read_margin_one | max 0.2222 sigma/mean | 0.024799 sigma/mean (0.016718 to 0.024799) | ss temp=105, sigma/mean of 100 samples | extracted slice | R4 | met |
+| read_margin_one_mean | min 0 mV | 426.57 mV (426.57 to 447.82) | ss temp=105, mean of 100 samples | extracted slice | R4 | met |
+| equalize_residual | max 10 mV | 6.1395 mV (1.4595 to 6.1395) | ss temp=-40 sample 67 | extracted slice | R4 | met |
+| eq_wl_gap | min 0 ns | 0.17052 ns (0.17052 to 0.3471) | ff, the least of five corners, over 101 reads | extracted slice | R4 | met |
+| eq_wl_gap_access | min 0 ns | 0.31092 ns (0.31092 to 0.34918) | ss temp=-40 sample 68, over two reads and a write | extracted slice | R4 | met |
+| slice_extracted_mc, _drift, _march, _power, _standby | min 1 flag | 1 in every run | every run of each bench | extracted slice | R4 | met |
+| slice: equalize_residual | max 10 mV | 3.1173 mV (2.3673 to 3.1173) | ss, the worst of tt, ss and ff; slice bench, rail-to-rail writes through the write driver | extracted slice alone | R4 | met |
+| slice: write_swing | min 0.9 VDD | 0.99978 VDD (0.99978 to 0.99997) | ff, the least of tt, ss and ff; the written column at the end of each write | extracted slice alone | R4 | met |
 
-The drift bench prints the equalized level before the first read and after the 100th beside the row's figure. In R3 they were 0.471 and 0.393 VDD at tt, 0.485 and 0.391 at ss, 0.467 and 0.407 at ff, 0.490 and 0.393 at sf, and 0.456 and 0.392 at fs. The levels fall read by read from near half VDD and settle after some tens of reads. The six crossings of `doc/crossings.md` (`make crossings`, extracted slice, nominal) met every row that a nominal run can be held to.
+The drift bench prints the equalized level before the first read and after the 100th beside the row's figure. In R4 they were 0.469 and 0.391 VDD at tt, 0.484 and 0.390 at ss, 0.465 and 0.404 at ff, 0.488 and 0.393 at sf, and 0.456 and 0.389 at fs. The levels fall read by read from near half VDD and settle after some tens of reads. The six crossings of `doc/crossings.md` (`make crossings`, extracted slice, nominal) met every row that a nominal run can be held to.
 
-R3: `bash .ci/run` with an empty HOME on a clean clone of commit 1c84949 ("CI takes its CPU times in its own shell, ..."), 2026-12-25, on this machine. It ran `make test`: 148 tcltest tests passed; `signoff run signoff/slice.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, the slice's row, and the planted layout fault latch_sn_via caught); and `signoff run signoff/kersa.toml` made every figure above in 61 minutes and ended in SIGNOFF OPEN, with the planted fault cell_min_pullup caught by read_noise_margin. R2, the run before it on commit 5ab70d8, which differs only in CI's CPU line, the pending list and the make file of the crossings, gave the same figures in the same 61 minutes. A sigma/mean of 0.0233 is a mean of 43 sigma.
+R4: `bash .ci/run` with an empty HOME on a clean clone of commit bf8f5b2 ("supply_current pending at 401.0 uA with the control bus counted; ..."), 2026-12-25, on this machine. It ran `make test`: 148 tcltest tests passed; `signoff run signoff/slice.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, the slice's two rows, and the planted layout fault latch_sn_via caught); and `signoff run signoff/kersa.toml` made every figure above in 61 minutes and ended in SIGNOFF OPEN, with supply_current missed by 1.0 uA and listed in `signoff/pending`, and the planted fault cell_min_pullup caught by read_noise_margin. A sigma/mean of 0.025 is a mean of 40 sigma.
 
-R1, the run of the first landing (commit "Cell access device 0.20 um long, so writes win at ff", schematic throughout, 74 minutes), read 0.0189 sigma/mean for read_margin, 4.6887 ns for access_time, 0.83 ns for the write margin's mean, 323.7 uA of supply current and 1 pass at 1.0 V. Against it, the EQ-to-word-line interlock, the faster EQ drivers and the extraction moved the access 0.19 ns later and took 0.06 ns of write margin; the supply current rose by 61 uA; and the read at 1.0 V now misses its 5.0 ns DOUT sample (`doc/failures.md`).
+Runs R2 (commit 5ab70d8) and R3 (commit 1c84949), the same command before the control lines carried the bus that joins the four slices (`doc/failures.md`), read 384.46 uA of supply current and 4.8756 ns of access, and met supply_current; every other figure of theirs is within 0.09 ns, 2 mV or 0.002 VDD of R4's.
+
+R1, the run of the first landing (commit "Cell access device 0.20 um long, so writes win at ff", schematic throughout, 74 minutes), read 0.0189 sigma/mean for read_margin, 4.6887 ns for access_time, 0.83 ns for the write margin's mean, 323.7 uA of supply current and 1 pass at 1.0 V. Against it, the EQ-to-word-line interlock, the faster EQ drivers, the extraction and the bus estimate moved the access 0.27 ns later and took 0.06 ns of write margin; the supply current rose by 77 uA; and the read at 1.0 V now misses its 5.0 ns DOUT sample (`doc/failures.md`).
 
 The DOUT plot of the march at typical (`make sim`, rows 0 to 3, schematic, before the cell change of R1):
 
@@ -101,25 +104,25 @@ The DOUT plot of the march at typical (`make sim`, rows 0 to 3, schematic, befor
 
 ## Against the plan's budgets
 
-The plan's read budget at ss, 1.08 V, over the 100 samples of each temperature of run R3 (extracted slice), and its other budgets, from R3 as well except where a row names another run. The supply split comes from the power split bench (`make power-split`, tt, extracted slice, on the tree of commit d258131), which puts every block on a source of its own; its sum, 384.45 uA, agrees with the 384.46 uA of the power bench in R3.
+The plan's read budget at ss, 1.08 V, over the 100 samples of each temperature of run R4 (extracted slice), and its other budgets, from R4 as well except where a row names another run. The supply split comes from the power split bench (`make power-split`, tt, extracted slice, on the tree of commit e13b6b8), which puts every block on a source of its own; its sum, 401.02 uA, agrees with the power bench on the same tree.
 
 | Term | Budget | Figure | Status |
 |---|---|---|---|
-| Bitline split at SE fall, at the SA input | mean >= 300 mV, sigma <= 20 mV | read of 0: 456.4 mV mean, 6.1 mV sigma at -40 C; 431.7 mV, 7.8 mV at 105 C | met |
-| Sense offset, with switch injection | sigma <= 10 mV, mean within 2 mV | -0.4 mV mean, 3.3 mV sigma at -40 C; -1.3 mV, 6.6 mV at 105 C, searched to 3 mV | met |
-| Equalize residual after an opposite write | <= 10 mV | 5.8 mV at worst in mc; 3.1 mV in the slice bench | met |
-| Margin, mean over sigma | >= 12 | read of 0: 69.8 at -40 C, 43.1 at 105 C; read of 1: 59.7 and 42.4 | met |
+| Bitline split at SE fall, at the SA input | mean >= 300 mV, sigma <= 20 mV | read of 0: 456.6 mV mean, 6.1 mV sigma at -40 C; 432.4 mV, 7.8 mV at 105 C | met |
+| Sense offset, with switch injection | sigma <= 10 mV, mean within 2 mV | -0.3 mV mean, 3.2 mV sigma at -40 C; -1.8 mV, 7.5 mV at 105 C, searched to 3 mV | met |
+| Equalize residual after an opposite write | <= 10 mV | 6.1 mV at worst in mc; 3.1 mV in the slice bench | met |
+| Margin, mean over sigma | >= 12 | read of 0: 70.8 at -40 C, 40.2 at 105 C; read of 1: 60.1 and 40.5 | met |
 | Common-mode loss a read | <= 0.25 V | not taken as a figure; drift prints the level before every read | not measured |
-| Equalized level after 100 reads | 0.42 to 0.58 VDD | 0.391 (ss) to 0.407 (ff) VDD after the 100th read (row: 0.35 to 0.65) | missed at the low end by up to 0.03 VDD |
+| Equalized level after 100 reads | 0.42 to 0.58 VDD | 0.389 (fs) to 0.404 (ff) VDD after the 100th read (row: 0.35 to 0.65) | missed at the low end by up to 0.03 VDD |
 | VREF average current | <= 15 uA | 5.1 uA at tt in the power bench | met |
-| DOUT valid after the clock edge, ss | by 4.25 ns | 4.73 to 4.88 ns (row: 5.0 ns) | missed |
-| Write flip after the clock edge, ss | by 1.75 ns, sigma near 0.05 ns | 1.63 mean, 1.65 at worst at -40 C; 1.73 mean, 1.77 at worst at 105 C; sigma 0.015 and 0.019 ns | mean met, worst sample 0.02 ns over |
+| DOUT valid after the clock edge, ss | by 4.25 ns | 4.81 to 4.96 ns (row: 5.0 ns) | missed |
+| Write flip after the clock edge, ss | by 1.75 ns, sigma near 0.05 ns | 1.63 mean, 1.66 at worst at -40 C; 1.73 mean, 1.78 at worst at 105 C; sigma 0.015 and 0.019 ns | mean met, worst sample 0.03 ns over |
 | Read noise margin | mean >= 6 sigma at every corner | fs least: 106.1 mV mean, 14.3 mV sigma, 7.4 sigma; ff most: 18.5 sigma (schematic, the cell alone) | met |
-| Supply current, tt, macro | <= 100 uA | 201.8 uA: control drivers 161.4 (they charge the EQ, EQB, SE, LE, RST, OLE, WEN and column-select lines with the gates and extracted wires of the slices and equalizers on them), slices 23.7 (sense amplifiers, output stages and write drivers; the bitline charge that a read takes to ground comes back through VREF), row decoder and word lines 8.9, array 7.8, and VREF 5.1 more from the bench reference (power split bench) | missed |
-| Supply current, tt, sequencer | <= 150 uA | 182.6 uA: 158.3 in the sequencer's cells (phase counter and window registers on the 400 MHz CLK4, command registers once a cycle; not split further), 24.3 in the buffers that drive its outputs (power split bench) | missed |
-| Supply current, tt, sum | <= 250 uA | 384.5 uA (power split bench; the row holds 400 uA) | missed |
+| Supply current, tt, macro | <= 100 uA | 218.4 uA: control drivers 178.0 (they charge the EQ, EQB, SE, LE, RST, OLE, WEN and column-select lines with the gates and extracted wires of the slices and equalizers on them, and the estimated bus that joins the slices), slices 23.7 (sense amplifiers, output stages and write drivers; the bitline charge that a read takes to ground comes back through VREF), row decoder and word lines 8.9, array 7.8, and VREF 5.1 more from the bench reference (power split bench) | missed |
+| Supply current, tt, sequencer | <= 150 uA | 182.6 uA: 158.3 in the sequencer's cells (phase counter and window registers on the 400 MHz CLK4, command registers once a cycle; not split further), 24.4 in the buffers that drive its outputs (power split bench) | missed |
+| Supply current, tt, sum | <= 250 uA | 401.0 uA (power split bench; the row holds 400 uA and is missed, see the pending list) | missed |
 | Standby, ff, 1.32 V, 105 C | <= 1 uA (stretch) | 3.65 uA | missed |
-| CPU | whole CI about 65 minutes on 8 cores | 61 minutes for `make test` in R3, 467 core minutes; see `doc/benchmark.md` | met |
+| CPU | whole CI about 65 minutes on 8 cores | 61 minutes for `make test` in R4, 479 core minutes; see `doc/benchmark.md` | met |
 
 The write flip is 2.5 ns less the write margin. The equalized level misses the plan's band because every read at ss takes the low bitline of all 16 columns to ground, and the charge that EQ's fall injects and VREF's droop through 5 kOhm are not all returned within the equalize; the design review's case 13 keeps the lever, a word line that closes once the split is enough. The supply misses come mostly from the control drivers, which charge the gates and extracted wires of four slices and 16 equalizers every cycle, and from the sequencer's cells, whose phase counter and window registers run on the 400 MHz clock.
 

@@ -1,6 +1,6 @@
 # CPU benchmark
 
-Simulation cost of each bench on this machine (8 cores), one thread a ngspice run. The one-corner runs and the trades ran on the schematic; CI runs R2 and R3 at the end simulate the extracted slice in every bench that holds one. The minutes are wall-clock time of `signoff sim`, `make sim` and CI runs made while other runs shared the machine, noted in the load column, so they are upper bounds of a quiet machine. The one-corner runs came before the last change to the cell, which changed no device count. Devices are the MOSFETs of the flattened deck, stdcells included, counted from each run's deck. mc is listed at ss, the corner where it runs; the other benches at the corner of their rows or at tt. This is a record, not a timed test.
+Simulation cost of each bench on this machine (8 cores), one thread a ngspice run. The one-corner runs and the trades ran on the schematic; CI runs R2 to R4 at the end simulate the extracted slice in every bench that holds one. The minutes are wall-clock time of `signoff sim`, `make sim` and CI runs made while other runs shared the machine, noted in the load column, so they are upper bounds of a quiet machine. The one-corner runs came before the last change to the cell, which changed no device count. Devices are the MOSFETs of the flattened deck, stdcells included, counted from each run's deck. mc is listed at ss, the corner where it runs; the other benches at the corner of their rows or at tt. This is a record, not a timed test.
 
 ## Benches at one corner
 
@@ -190,5 +190,9 @@ Runs R2 (commit 5ab70d8) and R3 (commit 1c84949) of the README ran `bash .ci/run
 | standby | 1 | 8 | 4,301 | the last two march corners |
 
 Sign-off runs eight benches at a time and counts a march corner as one, so from 14:21 five drift runs and three march corners (twelve ngspice runs) share the eight cores, and the last two march corners start only at 14:45. The march and drift together take 40 of the 61 minutes.
+
+### Run R4, the last
+
+Run R4 (commit bf8f5b2), the same command after the control lines gained the estimated bus between the slices, took 61 minutes for `make test` and 477.4 minutes of user and 1.5 of system time, 479 core minutes. For its first ten minutes one power split run (`make power-split`) shared the machine. Each drift run took 2,500 to 2,800 more timepoints than in R3 (25,697 to 27,792 a run, 24.9 to 26.9 a ns).
 
 The whole run is over the 30-minute aim and within CI's 120 minutes; this stands in the pending list as ci_time. The march at five corners takes about half of the core minutes, as the plan foresaw. Its 27 timepoints a ns were over the plan's budget of 20 until the step and tolerance trades above brought it to 16.7 at tt.

@@ -82,3 +82,9 @@ The stretch row low_supply_read, met on the schematic in run R1, reads 0 passes 
 | DOUT at 50% | 5.18 |
 
 The sense latch takes 0.68 ns from LE to half a volt and the output stage 0.63 ns from there to DOUT, against 0.43 ns from the SE line to LE. The extraction's wire on SP, SN and the output stage's nodes adds to both; the output stage's resizing took 0.14 ns off at 1.08 V but not enough at 1.0 V. Not mended yet: the row is a stretch row that gates nothing, and it stands in the pending list with its figure. The levers are a faster LE (one driver a slice, as for EQ) and a stronger latch tail in the drawn slice.
+
+## Control bus between the slices left out of the load estimate
+
+Once the slices were extracted, the control block's estimate of each control line's wiring went from 20 fF (60 fF on EQ and EQB) to 5 fF, on the reading that the lines cross the four slices inside the slices' extraction. They do not: each slice's extraction holds the line's own run inside that slice, from its Metal5 line down to its taps, and nothing joins one slice to the next. The bus that does, about 56 um of Metal4 across four 12.8 um slices and the run to the first, was in no netlist, and CI run R3 read 384.46 uA of supply current and 4.8756 ns of access without it.
+
+Each line now carries 20 fF for that bus: 0.2 um lines at the slices' 0.45 um line pitch, about 0.06 fF/um to the substrate and 0.16 fF/um to each neighbour by the kit's Magic extraction rules. On the tree of commit e13b6b8 the power bench at tt then read 401.0 uA against the 400 uA row, and mc at ss, 1.08 V read 4.848 ns of access at -40 C and 4.908 ns at 105 C (nominal, extracted slice), 0.08 ns later than before. supply_current stands in the pending list with that figure. The lever is the current itself, most of it in the control drivers and the sequencer's cells, not the estimate.
