@@ -16,7 +16,7 @@ ARRAY := spice/kersa_array.sp spice/kersa_array_checkerboard.ic
 ALL_TARGETS := $(LEAF_NETLISTS) $(ARRAY)
 -include mk/*.mk
 
-.PHONY: all netlists array unit test sim clean
+.PHONY: all netlists array packages unit test sim clean
 all: $(ALL_TARGETS)
 
 netlists: $(LEAF_NETLISTS)
@@ -33,11 +33,15 @@ array: $(ARRAY)
 $(ARRAY) &: scripts/gen_array.tcl
 	tclsh scripts/gen_array.tcl
 
+# Debian packages that test, sim and the plots need, where missing
+packages:
+	@bash scripts/packages.sh
+
 unit: all
 	tclsh tests/all.tcl
 
 # every configuration in signoff/, the drawn slice first as it takes seconds
-test: unit
+test: packages unit
 	signoff run signoff/slice.toml
 	signoff run signoff/kersa.toml
 
@@ -69,7 +73,7 @@ march_progress = start=$$(date +%s); elapsed=0; \
     [ $$found -eq 1 ] || echo "march: netlists, slice extraction and stimuli, $$(( ($$(date +%s) - start) / 60 )) min in"; \
   done
 
-sim: all
+sim: packages all
 	@echo "sim: the march at tt on the whole macro's transistors, the checkerboard and its inverse"
 	@echo "sim: written to all 64 words and read back, as four ngspice runs of four rows each"
 	@echo "sim: about $(MARCH_MINUTES) minutes on 8 cores, with the simulated time of each run every $(MARCH_POLL_SECONDS) s"

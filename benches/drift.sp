@@ -4,6 +4,7 @@
 .include $ROOT/spice/kersa_harness.sp
 .include $ROOT/spice/kersa_ctrl.sp
 .include $ROOT/spice/kersa_rowdec.sp
+.include $ROOT/spice/kersa_dhold.sp
 
 * A relative tolerance of 1e-3 halves the timepoints of the header's 1e-4,
 * which a functional bench does not need, and 200 ps steps suit a level. KLU
@@ -19,22 +20,23 @@ Xreservoir vref 0 cap_cmim w=40u l=40u
 
 * sequencer, control and decode
 Xseq vdd 0 eqi wleni sei saeni olei weni ra0 ra1 ra2 ra3 ca0 ca1 d0 d1 d2 d3 kersa_harness
-+ supply={vdd} vectors="$ROOT/build/stim/drift.vec" image="$ROOT/build/cosim/kersa_seq.vvp"
++ supply={vdd} vectors="drift.vec" image="kersa_seq.vvp"
 Xctrl eqi wleni sei saeni olei weni ca0 ca1 equ eqb wlen se seb le leb rst rstb ole oleb
 + wen wenb cs0 cs1 cs2 cs3 csb0 csb1 csb2 csb3 vdd 0 kersa_ctrl
 Xrowdec ra0 ra1 ra2 ra3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + vdd 0 kersa_rowdec
+Xdhold d0 d1 d2 d3 wen dh0 dh1 dh2 dh3 vdd 0 kersa_dhold
 
 * four slices
 
 Xslice0 bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 vref equ eqb cs0 cs1 cs2 cs3 csb0 csb1 csb2 csb3
-+ se seb le leb rst rstb ole oleb wen wenb d0 dout0 vdd 0 kersa_slice
++ se seb le leb rst rstb ole oleb wen wenb dh0 dout0 vdd 0 kersa_slice
 Xslice1 bl4 bl5 bl6 bl7 blb4 blb5 blb6 blb7 vref equ eqb cs0 cs1 cs2 cs3 csb0 csb1 csb2 csb3
-+ se seb le leb rst rstb ole oleb wen wenb d1 dout1 vdd 0 kersa_slice
++ se seb le leb rst rstb ole oleb wen wenb dh1 dout1 vdd 0 kersa_slice
 Xslice2 bl8 bl9 bl10 bl11 blb8 blb9 blb10 blb11 vref equ eqb cs0 cs1 cs2 cs3 csb0 csb1 csb2 csb3
-+ se seb le leb rst rstb ole oleb wen wenb d2 dout2 vdd 0 kersa_slice
++ se seb le leb rst rstb ole oleb wen wenb dh2 dout2 vdd 0 kersa_slice
 Xslice3 bl12 bl13 bl14 bl15 blb12 blb13 blb14 blb15 vref equ eqb cs0 cs1 cs2 cs3 csb0 csb1 csb2 csb3
-+ se seb le leb rst rstb ole oleb wen wenb d3 dout3 vdd 0 kersa_slice
++ se seb le leb rst rstb ole oleb wen wenb dh3 dout3 vdd 0 kersa_slice
 
 * output loads
 Xflop0 q0 qn0 0 dout0 vdd vdd 0 sg13g2_dfrbp_1
@@ -154,6 +156,10 @@ cwl15 wl15 0 25f
 .ic v(blb8)={vdd/2} v(blb9)={vdd/2} v(blb10)={vdd/2} v(blb11)={vdd/2} v(blb12)={vdd/2} v(blb13)={vdd/2} v(blb14)={vdd/2} v(blb15)={vdd/2}
 
 .control
+* sequencer inputs
+shell sh $ROOT/scripts/link_inputs.sh $ROOT/build/cosim/kersa_seq.vvp $ROOT/build/stim/drift.vec
+source inputs_ready.ng
+
 save equ wl0 bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15
 set wr_singlescale
 set wr_vecnames

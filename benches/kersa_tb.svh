@@ -37,11 +37,16 @@
     .RA, .CA, .D, .DOUT, .VREF(vref), .VDD(vdd), .VSS(vss)
   );
 
+  // access edge: the CLK4 rising edge at which CYC is high
+  task automatic wait_access_edge();
+    do @(posedge CLK4); while (CYC !== 1'b1);
+  endtask
+
   // Each command is set up after an access edge and registered at the
   // next P3, so it runs in the cycle after.
   task automatic command(input logic enable, input logic write, input logic [5:0] address,
                          input logic [3:0] data);
-    @(posedge CYC);
+    wait_access_edge();
     #1;
     CE = enable;
     WE = write;

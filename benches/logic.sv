@@ -10,13 +10,16 @@ module logic_bench;
 
   integer data_errors = 0;
   integer window_errors = 0;
+  integer hold_errors = 0;
   integer reads_checked = 0;
   integer cycles_checked = 0;
   logic [3:0] reference [0:63];
 
   // cycle table
-  // The bench keeps its own phase count: reset parks it in P2, and the
-  // command present at the edge that opens P3 runs in the next cycle.
+  // The bench keeps its own phase count on CLK4's falling edges, as the
+  // sequencer does: reset parks it in P3, the command present at the rising
+  // edge in P3 runs in the next cycle, and the count's P0 opens half a phase
+  // before the access edge.
   typedef struct packed {
     logic       enable;
     logic       write;
@@ -24,32 +27,33 @@ module logic_bench;
     logic [3:0] data;
   } command_t;
 
-  int       phase = 2;
+  int       phase = 3;
   command_t registered = '0;
   command_t running = '0;
-  realtime  access_edge;
 
-  always @(posedge CLK4 or negedge RST_N) begin
+  always @(negedge CLK4 or negedge RST_N) begin
     if (!RST_N) begin
-      phase = 2;
+      phase = 3;
       registered = '0;
       running = '0;
     end else begin
       phase = (phase + 1) % 4;
-      if (phase == 3) registered = {CE, WE, A, DIN};
       if (phase == 0) begin
         running = registered;
-        access_edge = $realtime;
         if (running.enable && !running.write) fork check_read(running.address) ; join_none
         if (running.enable && running.write) reference[running.address] = running.data;
       end
     end
   end
 
+  always @(posedge CLK4) begin
+    if (RST_N && phase == 3) registered = {CE, WE, A, DIN};
+  end
+
   task automatic check_read(input logic [5:0] address);
     logic [3:0] expected;
     expected = reference[address];
-    #(SAMPLE_NS);
+    #(1.25 + SAMPLE_NS);
     reads_checked++;
     if (DOUT !== expected) begin
       data_errors++;
@@ -59,6 +63,8 @@ module logic_bench;
   endtask
 
   // windows, in the middle of every phase
+  // The windows change on CLK4's falling edges, so each is checked half a
+  // phase after the rising edge that opens its phase.
   function automatic logic [6:0] expected_windows(input command_t command, input int at);
     logic read, write;
     read = command.enable && !command.write;
@@ -73,7 +79,8 @@ module logic_bench;
     endcase
   endfunction
 
-  always @(negedge CLK4) begin
+  always @(posedge CLK4) begin
+    #0.5;
     if (RST_N) begin
       logic [6:0] expected;
       logic [6:0] seen;
@@ -94,6 +101,29 @@ module logic_bench;
           $display("logic: address or data %b in P%0d at %.1f ns, expected %b",
                    {RA, CA, D}, phase, $realtime, {running.address, running.data});
       end
+    end
+  end
+
+  // address and data held under the windows
+  // No change of RA, CA or D may come while WLEN or WEN is high or within
+  // one CLK4 period after either was last high, reset included.
+  realtime window_closed = -1e9;
+  logic    window_open;
+  assign window_open = WLEN === 1'b1 || WEN === 1'b1;
+
+  logic    window_was_open = 1'b0;
+
+  always @(window_open) begin
+    if (window_was_open && !window_open) window_closed = $realtime;
+    window_was_open = window_open;
+  end
+
+  always @(RA or CA or D) begin
+    if (window_open || $realtime - window_closed < 2.5) begin
+      hold_errors++;
+      if (hold_errors <= 10)
+        $display("logic: address or data changed to %b at %.2f ns, %s", {RA, CA, D}, $realtime,
+                 window_open ? "under an open window" : "within a period of a window");
     end
   end
 
@@ -140,13 +170,14 @@ module logic_bench;
         command(0, $unsigned($random(seed)) % 2, $unsigned($random(seed)) % 64, $unsigned($random(seed)) % 16);
     end
     command(0, 0, 0, 0);
-    repeat (3) @(posedge CYC);
+    repeat (3) wait_access_edge();
 
     $display("reads_checked = %0d", reads_checked);
     $display("cycles_checked = %0d", cycles_checked);
     $display("data_errors = %0d", data_errors);
     $display("window_errors = %0d", window_errors);
-    $display("failures = %0d", data_errors + window_errors);
+    $display("hold_errors = %0d", hold_errors);
+    $display("failures = %0d", data_errors + window_errors + hold_errors);
     $finish;
   end
 

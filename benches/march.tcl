@@ -68,7 +68,7 @@ proc deck {folder group rows end reads} {
   lappend lines ".include $header"
   lappend lines ".include $netlist"
   lappend lines ".include $pdk_root/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-  foreach block {kersa_harness kersa_ctrl kersa_rowdec kersa_array kersa_macro} {
+  foreach block {kersa_harness kersa_ctrl kersa_rowdec kersa_dhold kersa_array kersa_macro} {
     lappend lines ".include $root/spice/$block.sp"
   }
   # A relative tolerance of 3e-3 and the 200 ps step limit take about a third
@@ -79,7 +79,7 @@ proc deck {folder group rows end reads} {
   lappend lines ".options trtol=1 reltol=3e-3 klu" ""
   lappend lines "vdd vdd 0 $vdd" "vhalf half 0 [expr {$vdd / 2.0}]" "rref half vref 5k"
   lappend lines "Xseq vdd 0 eqi wlen sei saeni olei weni ra0 ra1 ra2 ra3 ca0 ca1 d0 d1 d2 d3 kersa_harness"
-  lappend lines "+ supply=$vdd vectors=\"[file join $folder march.vec]\" image=\"[file join $root build cosim kersa_seq.vvp]\""
+  lappend lines "+ supply=$vdd vectors=\"march.vec\" image=\"kersa_seq.vvp\""
   lappend lines "Xmacro eqi wlen sei saeni olei weni ra0 ra1 ra2 ra3 ca0 ca1 d0 d1 d2 d3"
   lappend lines "+ dout0 dout1 dout2 dout3 vref vdd 0 kersa_macro"
   for {set bit 0} {$bit < 4} {incr bit} {
@@ -116,7 +116,9 @@ proc deck {folder group rows end reads} {
     lappend lines ".ic [join [lrange $items $i [expr {$i + 5}]] { }]"
   }
 
-  lappend lines "" ".control" "save dout0 dout1 dout2 dout3" "tran $step ${end}n uic"
+  lappend lines "" ".control" "* sequencer inputs"
+  lappend lines "shell sh [file join $root scripts link_inputs.sh] $::image march.vec" "source inputs_ready.ng"
+  lappend lines "save dout0 dout1 dout2 dout3" "tran $step ${end}n uic"
   set index 0
   foreach item $reads {
     lassign $item edge

@@ -11,6 +11,7 @@
 .include $ROOT/spice/kersa_harness.sp
 .include $ROOT/spice/kersa_ctrl.sp
 .include $ROOT/spice/kersa_rowdec.sp
+.include $ROOT/spice/kersa_dhold.sp
 
 * supplies and reference
 vdd vdd 0 {vdd}
@@ -21,12 +22,16 @@ rref half vref 5k
 Xreservoir vref 0 cap_cmim w=40u l=40u mm_ok=0
 
 * sequencer, its buffers and the decode
+* At 1.0 V the sequencer's windows take 1.15 ns from the falling CLK4 edge at
+* its pin, the routed netlist's slowest on transistors at ss, 1.0 V, 27 C
+* (make seq-path), against the 1.05 ns of the flow's slow corner.
 Xseq vdd 0 eqs wleni ses saens olei weni ra0 ra1 ra2 ra3 ca0 ca1 d0 d1 d2 d3 kersa_harness
-+ supply={vdd} vectors="$ROOT/build/stim/mc.vec" image="$ROOT/build/cosim/kersa_seq.vvp"
++ supply={vdd} vectors="mc.vec" image="kersa_seq.vvp" delay={vdd < 1.04 ? 1.125e-9 : 1.025e-9}
 Xctrl eqi wleni sei saeni olei weni ca0 ca1 equ eqb wlen se seb le leb rst rstb ole oleb
 + wen wenb cs0 cs1 cs2 cs3 csb0 csb1 csb2 csb3 vdd 0 kersa_ctrl
 Xrowdec ra0 ra1 ra2 ra3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + vdd 0 kersa_rowdec
+Xdhold d0 d1 d2 d3 wen dh0 dh1 dh2 dh3 vdd 0 kersa_dhold
 
 * control load of the three slices left out
 * Three times the gate area of a slice on each line at about 15 fF/um2, plus
@@ -54,7 +59,7 @@ ccsb3 csb3 0 107f
 
 * slice under test
 Xslice bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 vref equ eqb cs0 cs1 cs2 cs3 csb0 csb1 csb2 csb3
-+ se seb le leb rst rstb ole oleb wen wenb d0 dout vdd 0 kersa_slice
++ se seb le leb rst rstb ole oleb wen wenb dh0 dout vdd 0 kersa_slice
 
 * output load: a flip-flop D input and wire
 Xflop nc_q nc_qn 0 dout vdd vdd 0 sg13g2_dfrbp_1
@@ -226,6 +231,10 @@ elatch latch 0 xslice.sp xslice.sn 1
 .ic v(blbx10)={vdd/2} v(blbx11)={vdd/2} v(blbx12)={vdd/2} v(blbx13)={vdd/2} v(blbx14)={vdd/2} v(blbx15)={vdd/2}
 
 .control
+* sequencer inputs
+shell sh $ROOT/scripts/link_inputs.sh $ROOT/build/cosim/kersa_seq.vvp $ROOT/build/stim/mc.vec
+source inputs_ready.ng
+
 save split latch q qb dout se equ column wl0
 set wr_singlescale
 set wr_vecnames
@@ -256,18 +265,20 @@ while count < 4
 end
 
 * reads: A reads 0 at 32.5 ns, B reads 1 at 62.5 ns
-* The residual is taken where the word line of the read starts to rise, at
-* 10% of VDD, before its cell moves the bitlines.
+* Access edges are CLK4's rising edges at the pin. The windows of an access
+* start from the falling edge half a phase before it, so EQ, WL and SE are
+* looked for from there. The residual is taken where the word line of the
+* read starts to rise, at 10% of VDD, before its cell moves the bitlines.
 let mid = vdd / 2
 let low = 0.2 * vdd
 let high = 0.8 * vdd
 let wlon = 0.1 * vdd
-meas tran split_zero find v(split) when v(se)=$&mid fall=1 from=32.5n
-meas tran split_one find v(split) when v(se)=$&mid fall=1 from=62.5n
-meas tran bl_zero find v(column) when v(wl0)=$&wlon rise=1 from=32.5n
-meas tran bl_one find v(column) when v(wl0)=$&wlon rise=1 from=62.5n
-meas tran dl_zero find v(split) when v(wl0)=$&wlon rise=1 from=32.5n
-meas tran dl_one find v(split) when v(wl0)=$&wlon rise=1 from=62.5n
+meas tran split_zero find v(split) when v(se)=$&mid fall=1 from=31.25n
+meas tran split_one find v(split) when v(se)=$&mid fall=1 from=61.25n
+meas tran bl_zero find v(column) when v(wl0)=$&wlon rise=1 from=31.25n
+meas tran bl_one find v(column) when v(wl0)=$&wlon rise=1 from=61.25n
+meas tran dl_zero find v(split) when v(wl0)=$&wlon rise=1 from=31.25n
+meas tran dl_one find v(split) when v(wl0)=$&wlon rise=1 from=61.25n
 let ta_zero = 42.5n
 let ta_one = 72.5n
 meas tran ta_zero when v(dout)=$&low fall=1 from=32.5n
@@ -276,12 +287,12 @@ meas tran dout_zero find v(dout) at=37.5n
 meas tran dout_one find v(dout) at=67.5n
 
 * EQ below 10% of VDD to the word line at 10%, for read A, the write and read B
-meas tran eqoff_zero when v(equ)=$&wlon fall=1 from=32.5n
-meas tran eqoff_write when v(equ)=$&wlon fall=1 from=42.5n
-meas tran eqoff_one when v(equ)=$&wlon fall=1 from=62.5n
-meas tran wlon_zero when v(wl0)=$&wlon rise=1 from=32.5n
-meas tran wlon_write when v(wl0)=$&wlon rise=1 from=42.5n
-meas tran wlon_one when v(wl0)=$&wlon rise=1 from=62.5n
+meas tran eqoff_zero when v(equ)=$&wlon fall=1 from=31.25n
+meas tran eqoff_write when v(equ)=$&wlon fall=1 from=41.25n
+meas tran eqoff_one when v(equ)=$&wlon fall=1 from=61.25n
+meas tran wlon_zero when v(wl0)=$&wlon rise=1 from=31.25n
+meas tran wlon_write when v(wl0)=$&wlon rise=1 from=41.25n
+meas tran wlon_one when v(wl0)=$&wlon rise=1 from=61.25n
 let gap = wlon_zero - eqoff_zero
 let gap = gap + (wlon_write - eqoff_write - gap) * (wlon_write - eqoff_write lt gap)
 let gap = gap + (wlon_one - eqoff_one - gap) * (wlon_one - eqoff_one lt gap)

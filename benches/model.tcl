@@ -13,11 +13,17 @@ foreach file [list $header $netlist $stdcell [file join $root build cosim kersa_
 }
 set extracted [slice_extracted]
 
-# The access edge of every block run is at 2 ns. The sequencer's outputs
-# leave their bridges 0.475 ns later with 50 ps edges, as in every bench.
+# The access edge of every block run is at 2 ns. The sequencer's windows
+# start from CLK4's falling edge half a phase earlier and reach half swing at
+# their bridges the routed delay later: 0.85 ns, the flow's bound at its slow
+# corner, as in every bench, and at ff 0.15 ns, under the earliest window of
+# the flow's fast corner, so that DOUT's delay there bounds the user's hold.
+# bridge is their start from the access edge, with 50 ps edges.
 set edge 2.0
-set bridge 0.475
+set launch -1.25
 set ramp 0.05
+set routed [expr {[need SIGNOFF_PROCESS] eq "ff" ? 0.15 : 0.85}]
+set bridge [expr {$launch + $routed - $ramp / 2}]
 set period 10.0
 set half [expr {$vdd / 2.0}]
 
@@ -141,8 +147,8 @@ lappend lines ".option reltol=1e-3" ".control" "tran 5p [expr {$idle_edge + $per
 set mid $half
 set low10 [expr {0.1 * $vdd}]
 set high90 [expr {0.9 * $vdd}]
-set from "from=[expr {$read_edge}]n"
-set wfrom "from=[expr {$write_edge}]n"
+set from "from=[expr {$read_edge + $launch}]n"
+set wfrom "from=[expr {$write_edge + $launch}]n"
 foreach measure [list \
     "t_bridge when v(ses)=$mid fall=1 $from" \
     "t_sei when v(sei)=$mid fall=1 $from" \
@@ -168,9 +174,9 @@ foreach measure [list \
     "t_wen when v(wen_line)=$mid rise=1 $wfrom" \
     "t_wlen_write when v(wlen_line)=$mid rise=1 $wfrom" \
     "t_wlen_write_off when v(wlen_line)=$mid fall=1 $wfrom" \
-    "q_read integ i(vdd) from=[expr {$read_edge}]n to=[expr {$write_edge}]n" \
-    "q_write integ i(vdd) from=[expr {$write_edge}]n to=[expr {$idle_edge}]n" \
-    "q_idle integ i(vdd) from=[expr {$idle_edge}]n to=[expr {$idle_edge + $period}]n" \
+    "q_read integ i(vdd) from=[expr {$read_edge + $launch}]n to=[expr {$write_edge + $launch}]n" \
+    "q_write integ i(vdd) from=[expr {$write_edge + $launch}]n to=[expr {$idle_edge + $launch}]n" \
+    "q_idle integ i(vdd) from=[expr {$idle_edge + $launch}]n to=[expr {$idle_edge + $launch + $period}]n" \
     ] {
   lappend lines "meas tran $measure"
 }
@@ -407,14 +413,17 @@ set latch_full [expr {([after_edge $t_latch1 1] + [after_edge $t_latch2 2]) / 2 
 set latch_quarter [expr {([after_edge $t_latch3 3] + [after_edge $t_latch4 4]) / 2 - $le_rise}]
 set out_fall [expr {[after_edge $t_dout1 1] - max([after_edge $t_latch1 1], $ole_rise)}]
 set out_rise [expr {[after_edge $t_dout2 2] - max([after_edge $t_latch2 2], $ole_rise)}]
-set sequencer [expr {$bridge + $ramp / 2}]
+# The model's windows come from the RTL on the falling edge, so its sequencer
+# delay counts from there and the block delays from the bridges.
+set sequencer [expr {$bridge - $launch + $ramp / 2}]
+set window [expr {$launch + $sequencer}]
 set parameters [dict create \
   T_SEQUENCER_NS $sequencer \
-  T_SE_FALL_NS [expr {$se_fall - 2.5 - $sequencer}] \
+  T_SE_FALL_NS [expr {$se_fall - 2.5 - $window}] \
   T_LE_NS [expr {$le_rise - $se_fall}] \
   T_OLE_NS [expr {$ole_rise - $le_rise}] \
-  T_WL_RISE_NS [expr {$wl_rise - $sequencer}] \
-  T_WL_FALL_NS [expr {$wl_fall - 2.5 - $sequencer}] \
+  T_WL_RISE_NS [expr {$wl_rise - $window}] \
+  T_WL_FALL_NS [expr {$wl_fall - 2.5 - $window}] \
   I_CELL_LOW_A $cell_current_low \
   I_CELL_HIGH_A $cell_current_high \
   C_COLUMN_F $column_capacitance \
@@ -476,8 +485,8 @@ if {[string first $marker $deck] < 0} {
   fail "benches/mc.sp has no line '$marker'"
 }
 set extra {
-meas tran se_zero when v(se)=$&mid fall=1 from=32.5n
-meas tran se_one when v(se)=$&mid fall=1 from=62.5n
+meas tran se_zero when v(se)=$&mid fall=1 from=31.25n
+meas tran se_one when v(se)=$&mid fall=1 from=61.25n
 let t_zero_ns = 1e9 * t_zero
 let t_one_ns = 1e9 * t_one
 let se_to_dout_zero_ns = 1e9 * (ta_zero - se_zero)
@@ -485,6 +494,10 @@ let se_to_dout_one_ns = 1e9 * (ta_one - se_one)
 print t_zero_ns t_one_ns se_to_dout_zero_ns se_to_dout_one_ns
 }
 set deck [string map [list $marker "$extra$marker" {$ROOT} $root] $deck]
+set delay "delay=[format %.4g [expr {($routed - $ramp / 2) * 1e-9}]]"
+if {[regsub -line {delay=\{[^\n]*\}$} $deck $delay deck] != 1} {
+  fail "benches/mc.sp has no sequencer delay to set"
+}
 set body [join [lrange [split $deck \n] 1 end] \n]
 set body [regsub -all -line {^\.end\s*$} $body {}]
 set transistor [simulate transistor $body {t_access_ns read_correct t_zero_ns t_one_ns se_to_dout_zero_ns se_to_dout_one_ns}]
@@ -497,9 +510,10 @@ set transistor_se [expr {max([dict get $transistor se_to_dout_zero_ns], [dict ge
 set se_error [model::worst_error_pct [list \
   [dict get $model se_to_dout_zero_ns] [dict get $transistor se_to_dout_zero_ns] \
   [dict get $model se_to_dout_one_ns] [dict get $transistor se_to_dout_one_ns]]]
-set flip [expr {$sequencer + [dict get $parameters T_WL_RISE_NS] + [dict get $parameters T_FLIP_NS]}]
+set flip [expr {$window + [dict get $parameters T_WL_RISE_NS] + [dict get $parameters T_FLIP_NS]}]
 puts "t_access_ns = [format %.4f $model_access]"
 puts "t_access_transistor_ns = [format %.4f $transistor_access]"
+puts "dout_delay_ns = [format %.4f [expr {min([dict get $transistor t_zero_ns], [dict get $transistor t_one_ns])}]]"
 puts "read_correct_transistor = [dict get $transistor read_correct]"
 puts "access_error_pct = [format %.3f [model::error_pct $model_access $transistor_access]]"
 puts "se_to_dout_ns = [format %.4f $model_se]"

@@ -6,7 +6,7 @@ module model_read;
 `include "kersa_tb.svh"
 
   realtime edges [$];
-  always @(posedge CYC) edges.push_back($realtime);
+  always @(posedge CLK4) if (CYC === 1'b1) edges.push_back($realtime);
 
   // access of one read: its edge is the last one before DOUT moves
   task automatic expect_read(input string name, input logic [3:0] value);
@@ -45,7 +45,7 @@ module model_read;
       command(0, 0, 0, 0);
       expect_read("one", 4'hf);
     join
-    repeat (2) @(posedge CYC);
+    repeat (2) wait_access_edge();
     $display("reads = %0d", macro.reads);
     $display("writes = %0d", macro.writes);
     $display("split_v = %.4f", macro.split);

@@ -1,36 +1,43 @@
 * KERSA power split: the power bench with every block of the macro on a supply of its own
 * vdd comes from the sign-off header of each corner
 
-.include $ROOT/build/synth/kersa_seq.spice
+.include $ROOT/build/routed/kersa_seq_routed.spice
 .include $ROOT/spice/kersa_ctrl.sp
 .include $ROOT/spice/kersa_rowdec.sp
+.include $ROOT/spice/kersa_dhold.sp
 .include $ROOT/spice/kersa_array.sp
 .options trtol=1
 
 * supplies and reference
 * The macro's blocks are placed as in kersa_macro, each on its own source, and
-* the sequencer's cells apart from its output buffers.
+* the sequencer's cells apart from its clock tree and its output buffers. The
+* bench clock's buffer has its own supply, because it belongs to the user.
 vctrl vddctrl 0 {vdd}
 vrow vddrow 0 {vdd}
 varray vddarray 0 {vdd}
 vslice vddslice 0 {vdd}
 vseq vseq 0 {vdd}
 vbuf vbuf 0 {vdd}
+vclk vclk 0 {vdd}
 vload vload 0 {vdd}
+vbench vbench 0 {vdd}
 vhalf half 0 {vdd/2}
 vref_meter half refin 0
 rref refin vref 5k
 
 * stimulus
 astim [clk4_d rst_n_d ce_d we_d a0_d a1_d a2_d a3_d a4_d a5_d din0_d din1_d din2_d din3_d] stim
-.model stim d_source input_file="$ROOT/build/stim/power.vec"
+.model stim d_source input_file="power.vec"
 abridge [clk4_d rst_n_d ce_d we_d a0_d a1_d a2_d a3_d a4_d a5_d din0_d din1_d din2_d din3_d]
 + [clk4 rst_n ce we a0 a1 a2 a3 a4 a5 din0 din1 din2 din3] bridge
 .model bridge dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
 
+* bench clock, as in the power bench
+Xclock clk4_pin clk4 vbench 0 sg13g2_buf_4
+
 * sequencer and its output buffers
-Xseq clk4 rst_n ce we a0 a1 a2 a3 a4 a5 din0 din1 din2 din3
-+ eq wlen se saen ole wen cyc ra0 ra1 ra2 ra3 ca0 ca1 d0 d1 d2 d3 vseq 0 kersa_seq
+Xseq clk4_pin rst_n ce we a0 a1 a2 a3 a4 a5 din0 din1 din2 din3
++ eq wlen se saen ole wen cyc ra0 ra1 ra2 ra3 ca0 ca1 d0 d1 d2 d3 vclk vseq 0 kersa_seq
 Xbeq eqi eq vbuf 0 sg13g2_buf_2
 Xbwlen wleni wlen vbuf 0 sg13g2_buf_2
 Xbse sei se vbuf 0 sg13g2_buf_2
@@ -55,17 +62,18 @@ Xctrl eqi wleni sei saeni olei weni cai0 cai1 eq_line eqb_line wlen_line se_line
 + wen_line wenb_line cs0_line cs1_line cs2_line cs3_line csb0_line csb1_line csb2_line csb3_line vddctrl 0 kersa_ctrl
 Xrowdec rai0 rai1 rai2 rai3 wlen_line wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + vddrow 0 kersa_rowdec
+Xdhold di0 di1 di2 di3 wen_line dh0 dh1 dh2 dh3 vddctrl 0 kersa_dhold
 Xarray bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vddarray 0 kersa_array
 Xslice0 bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 vref eq_line eqb_line cs0_line cs1_line cs2_line cs3_line csb0_line csb1_line csb2_line csb3_line
-+ se_line seb_line le_line leb_line rst_line rstb_line ole_line oleb_line wen_line wenb_line di0 dout0 vddslice 0 kersa_slice
++ se_line seb_line le_line leb_line rst_line rstb_line ole_line oleb_line wen_line wenb_line dh0 dout0 vddslice 0 kersa_slice
 Xslice1 bl4 bl5 bl6 bl7 blb4 blb5 blb6 blb7 vref eq_line eqb_line cs0_line cs1_line cs2_line cs3_line csb0_line csb1_line csb2_line csb3_line
-+ se_line seb_line le_line leb_line rst_line rstb_line ole_line oleb_line wen_line wenb_line di1 dout1 vddslice 0 kersa_slice
++ se_line seb_line le_line leb_line rst_line rstb_line ole_line oleb_line wen_line wenb_line dh1 dout1 vddslice 0 kersa_slice
 Xslice2 bl8 bl9 bl10 bl11 blb8 blb9 blb10 blb11 vref eq_line eqb_line cs0_line cs1_line cs2_line cs3_line csb0_line csb1_line csb2_line csb3_line
-+ se_line seb_line le_line leb_line rst_line rstb_line ole_line oleb_line wen_line wenb_line di2 dout2 vddslice 0 kersa_slice
++ se_line seb_line le_line leb_line rst_line rstb_line ole_line oleb_line wen_line wenb_line dh2 dout2 vddslice 0 kersa_slice
 Xslice3 bl12 bl13 bl14 bl15 blb12 blb13 blb14 blb15 vref eq_line eqb_line cs0_line cs1_line cs2_line cs3_line csb0_line csb1_line csb2_line csb3_line
-+ se_line seb_line le_line leb_line rst_line rstb_line ole_line oleb_line wen_line wenb_line di3 dout3 vddslice 0 kersa_slice
++ se_line seb_line le_line leb_line rst_line rstb_line ole_line oleb_line wen_line wenb_line dh3 dout3 vddslice 0 kersa_slice
 Xreservoir vref 0 cap_cmim w=40u l=40u
 
 * cell states
@@ -153,7 +161,11 @@ cdout3 dout3 0 10f
 
 * The eight accesses run from 12.5 to 92.5 ns.
 .control
-save vctrl#branch vrow#branch varray#branch vslice#branch vseq#branch vbuf#branch vref_meter#branch
+* stimulus vectors
+shell sh $ROOT/scripts/link_inputs.sh $ROOT/build/stim/power.vec
+source inputs_ready.ng
+
+save vctrl#branch vrow#branch varray#branch vslice#branch vseq#branch vbuf#branch vclk#branch vref_meter#branch
 * The whole macro's operating point with the cell states held stalls in gmin
 * stepping, so the run starts from the states alone and the reset cycle
 * settles the periphery.
@@ -164,6 +176,7 @@ meas tran idd_array avg varray#branch from=12.5n to=92.5n
 meas tran idd_slice avg vslice#branch from=12.5n to=92.5n
 meas tran idd_seq avg vseq#branch from=12.5n to=92.5n
 meas tran idd_buf avg vbuf#branch from=12.5n to=92.5n
+meas tran idd_clock_tree avg vclk#branch from=12.5n to=92.5n
 meas tran iref_avg avg vref_meter#branch from=12.5n to=92.5n
 let idd_ctrl_ua = -1e6 * idd_ctrl
 let idd_row_ua = -1e6 * idd_row
@@ -171,11 +184,12 @@ let idd_array_ua = -1e6 * idd_array
 let idd_slice_ua = -1e6 * idd_slice
 let idd_seq_cells_ua = -1e6 * idd_seq
 let idd_seq_buffers_ua = -1e6 * idd_buf
+let idd_clock_tree_ua = -1e6 * idd_clock_tree
 let idd_macro_ua = idd_ctrl_ua + idd_row_ua + idd_array_ua + idd_slice_ua
 let idd_seq_ua = idd_seq_cells_ua + idd_seq_buffers_ua
-let idd_avg_ua = idd_macro_ua + idd_seq_ua
+let idd_avg_ua = idd_macro_ua + idd_seq_ua + idd_clock_tree_ua
 let iref_avg_ua = 1e6 * abs(iref_avg)
-print idd_avg_ua idd_macro_ua idd_seq_ua idd_ctrl_ua idd_row_ua idd_array_ua idd_slice_ua
+print idd_avg_ua idd_macro_ua idd_seq_ua idd_clock_tree_ua idd_ctrl_ua idd_row_ua idd_array_ua idd_slice_ua
 print idd_seq_cells_ua idd_seq_buffers_ua iref_avg_ua
 .endc
 .end

@@ -40,7 +40,7 @@ module reset_test;
       WRITE: command(1, 1, word, ~word[3:0]);
       default: command(0, 0, word, 0);
     endcase
-    @(posedge CYC);
+    wait_access_edge();
     #0.2;
     CE = 0;
     #(2.5 * phase + 0.4);
@@ -65,7 +65,7 @@ module reset_test;
       $display("reset: DOUT %b after the first read after reset (%s P%0d) at %.2f ns",
                DOUT, kind.name(), phase, $realtime);
     end
-    @(posedge CYC);
+    wait_access_edge();
     #9.0;
     checks++;
     if ($isunknown(DOUT)) begin

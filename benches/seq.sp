@@ -28,12 +28,13 @@ cload_d3 d3 0 20f
 
 .control
 * stimulus and RTL image
-* Both are removed first, so a failed build or script leaves the harness
-* without input and every check below fails.
+* Both are removed first, so a failed build or script stops the run where
+* inputs_ready.ng is sourced.
 shell rm -f seq.vec seq.sched kersa_seq.vvp
 shell make -s -C $inputdir/.. cosim
-shell cp $inputdir/../build/cosim/kersa_seq.vvp .
 shell tclsh $inputdir/../scripts/stimulus.tcl --reset-cycles 2 seq.vec seq.sched w 37 10 r 37 n r 22
+shell sh $inputdir/../scripts/link_inputs.sh $inputdir/../build/cosim/kersa_seq.vvp seq.vec
+source inputs_ready.ng
 
 * With two reset cycles the access edges fall at 22.5, 32.5, 42.5 and 52.5 ns.
 tran 10p 62n
@@ -44,19 +45,21 @@ let low = 0.1 * supply
 set half = "$&half"
 let failed = 0
 
-* edge to buffered output
+* falling edge to buffered output
+* Each window starts from the CLK4 falling edge half a phase before the
+* rising edge that opens its phase.
 let delay_eqi_fall = 1
 let delay_eqi_rise = 1
 let delay_wlen_rise = 1
 let delay_wlen_fall = 1
 let delay_sei_rise = 1
 let delay_sei_fall = 1
-meas tran delay_eqi_fall trig at=22.5n targ v(eqi) val=$half fall=1 td=22.5n
-meas tran delay_eqi_rise trig at=30n targ v(eqi) val=$half rise=1 td=30n
-meas tran delay_wlen_rise trig at=22.5n targ v(wlen) val=$half rise=1 td=22.5n
-meas tran delay_wlen_fall trig at=27.5n targ v(wlen) val=$half fall=1 td=27.5n
-meas tran delay_sei_rise trig at=32.5n targ v(sei) val=$half rise=1 td=32.5n
-meas tran delay_sei_fall trig at=35n targ v(sei) val=$half fall=1 td=35n
+meas tran delay_eqi_fall trig at=21.25n targ v(eqi) val=$half fall=1 td=21.25n
+meas tran delay_eqi_rise trig at=28.75n targ v(eqi) val=$half rise=1 td=28.75n
+meas tran delay_wlen_rise trig at=21.25n targ v(wlen) val=$half rise=1 td=21.25n
+meas tran delay_wlen_fall trig at=26.25n targ v(wlen) val=$half fall=1 td=26.25n
+meas tran delay_sei_rise trig at=31.25n targ v(sei) val=$half rise=1 td=31.25n
+meas tran delay_sei_fall trig at=33.75n targ v(sei) val=$half fall=1 td=33.75n
 let delays = vector(6)
 let delays[0] = delay_eqi_fall
 let delays[1] = delay_eqi_rise
@@ -64,20 +67,20 @@ let delays[2] = delay_wlen_rise
 let delays[3] = delay_wlen_fall
 let delays[4] = delay_sei_rise
 let delays[5] = delay_sei_fall
-let failed = failed + length(delays) * mean((delays lt 520p) + (delays gt 650p))
+let failed = failed + length(delays) * mean((delays lt 1.07n) + (delays gt 1.2n))
 
 * reset and CE low
 * EQ only comes up with the first CLK4 edge, because d_cosim passes on no
-* output before its first input event, so the reset window starts at 3.5 ns.
+* output before its first input event, so the reset window starts at 4.2 ns.
 let windows = v(wlen) + v(sei) + v(saeni) + v(olei) + v(weni)
 let reset_eqi_min = -1
 let reset_window_max = 99
 let idle_eqi_min = -1
 let idle_window_max = 99
-meas tran reset_eqi_min min v(eqi) from=3.5n to=22.8n
-meas tran reset_window_max max windows from=3.5n to=22.8n
-meas tran idle_eqi_min min v(eqi) from=41n to=52.8n
-meas tran idle_window_max max windows from=41n to=52.8n
+meas tran reset_eqi_min min v(eqi) from=4.2n to=22.2n
+meas tran reset_window_max max windows from=4.2n to=22.2n
+meas tran idle_eqi_min min v(eqi) from=41n to=52.2n
+meas tran idle_window_max max windows from=41n to=52.2n
 let failed = failed + (reset_eqi_min lt high) + (reset_window_max gt low)
 let failed = failed + (idle_eqi_min lt high) + (idle_window_max gt low)
 

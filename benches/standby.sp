@@ -1,32 +1,38 @@
-* KERSA standby: clock stopped and CE low after a read, sequencer as kit cells
+* KERSA standby: clock stopped and CE low after a read, sequencer as routed kit cells
 * vdd comes from the sign-off header of each corner
 
-.include $ROOT/build/synth/kersa_seq.spice
+.include $ROOT/build/routed/kersa_seq_routed.spice
 .include $ROOT/spice/kersa_ctrl.sp
 .include $ROOT/spice/kersa_rowdec.sp
 .include $ROOT/spice/kersa_array.sp
+.include $ROOT/spice/kersa_dhold.sp
 .include $ROOT/spice/kersa_macro.sp
 .options trtol=1
 
 * supplies and reference
-* The macro, the sequencer and its buffers share vdd. The output loads have
-* their own supply, because they belong to the user.
+* The macro, the sequencer with its clock tree and its buffers share vdd. The
+* output loads and the bench clock's buffer have their own supplies, because
+* they belong to the user.
 vdd vdd 0 {vdd}
 vload vload 0 {vdd}
+vbench vbench 0 {vdd}
 vhalf half 0 {vdd/2}
 vref_meter half refin 0
 rref refin vref 5k
 
 * stimulus
 astim [clk4_d rst_n_d ce_d we_d a0_d a1_d a2_d a3_d a4_d a5_d din0_d din1_d din2_d din3_d] stim
-.model stim d_source input_file="$ROOT/build/stim/standby.vec"
+.model stim d_source input_file="standby.vec"
 abridge [clk4_d rst_n_d ce_d we_d a0_d a1_d a2_d a3_d a4_d a5_d din0_d din1_d din2_d din3_d]
 + [clk4 rst_n ce we a0 a1 a2 a3 a4 a5 din0 din1 din2 din3] bridge
 .model bridge dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
 
+* bench clock, as in the power bench
+Xclock clk4_pin clk4 vbench 0 sg13g2_buf_4
+
 * sequencer and its output buffers
-Xseq clk4 rst_n ce we a0 a1 a2 a3 a4 a5 din0 din1 din2 din3
-+ eq wlen se saen ole wen cyc ra0 ra1 ra2 ra3 ca0 ca1 d0 d1 d2 d3 vdd 0 kersa_seq
+Xseq clk4_pin rst_n ce we a0 a1 a2 a3 a4 a5 din0 din1 din2 din3
++ eq wlen se saen ole wen cyc ra0 ra1 ra2 ra3 ca0 ca1 d0 d1 d2 d3 vdd vdd 0 kersa_seq
 Xbeq eqi eq vdd 0 sg13g2_buf_2
 Xbwlen wleni wlen vdd 0 sg13g2_buf_2
 Xbse sei se vdd 0 sg13g2_buf_2
@@ -69,6 +75,10 @@ cdout3 dout3 0 10f
 * The read at 12.5 ns is followed by CE low at 22.5 ns, and the clock stops
 * at 42.5 ns. The current is averaged once the macro has settled.
 .control
+* stimulus vectors
+shell sh $ROOT/scripts/link_inputs.sh $ROOT/build/stim/standby.vec
+source inputs_ready.ng
+
 save vdd#branch
 * The whole macro's operating point with the cell states held stalls in gmin
 * stepping, so the run starts from the states alone and the reset cycle

@@ -3,8 +3,7 @@ current_design kersa_seq
 
 create_clock -name CLK4 -period 2.5 [get_ports CLK4]
 
-# The windows below are held to the clock at their own registers, which
-# OpenSTA takes only from a clock that is already propagated.
+# Outputs are timed from the CLK4 pin, clock tree included.
 set_propagated_clock [get_clocks CLK4]
 
 # on-chip variation, early and late
@@ -18,22 +17,22 @@ set_input_transition 0.05 [all_inputs]
 # as the benches' stimulus does.
 set_input_delay 1.25 -clock CLK4 [get_ports {CE WE A[*] DIN[*]}]
 
-# RST_N is released in the middle of a CLK4 low half, 1.875 ns after the
-# rising edge, as in the benches. Only its release is timed.
-set_input_delay 1.875 -clock CLK4 [get_ports RST_N]
+# RST_N is released in the middle of a CLK4 low half, 0.625 ns after the
+# falling edge, as in the benches. Only its release is timed.
+set_input_delay 0.625 -clock CLK4 -clock_fall [get_ports RST_N]
 
-# The benches take every window 0.5 ns after the CLK4 edge, the slow
-# clock-to-output of sg13g2_dfrbp_1 rounded up. Their edge is CLK4 at the
-# sequencer's registers: the flip-flop that captures DOUT hangs on the same
-# clock tree, so the tree's latency is common to both ends of the access.
-# Each window is therefore held to 0.5 ns after the clock at its own register.
-# A window may change right after that clock. Both bounds take the
-# reference pin, since a later delay without one replaces it.
-foreach window {EQ WLEN SE SAEN OLE WEN CYC} {
-  set clock_pin [get_pins "${window}\$_DFF_*/CLK"]
-  set_output_delay -max 2.0 -clock CLK4 -reference_pin $clock_pin [get_ports $window]
-  set_output_delay -min 0.0 -clock CLK4 -reference_pin $clock_pin [get_ports $window]
-}
+# Windows are decoded from the phase count, which moves on CLK4's falling
+# edge, and each is held to 0.85 ns after that edge at the CLK4 pin, the
+# delay at which the benches' co-simulated sequencer puts its outputs out.
+# The command registers feed the windows as well, but they change in the
+# middle of P3, where no window depends on them, so their paths have until
+# the count leaves P3.
+set window_delay 0.85
+set windows [get_ports {EQ WLEN SE SAEN OLE WEN CYC}]
+set_output_delay -max [expr {2.5 - $window_delay}] -clock CLK4 -clock_fall $windows
+set_output_delay -min 0.0 -clock CLK4 -clock_fall $windows
+set_multicycle_path -setup 2 -rise_from [get_clocks CLK4] -to $windows
+set_multicycle_path -hold 1 -rise_from [get_clocks CLK4] -to $windows
 
 # RA, CA and D load through the clock gate at the edge that opens P3, which
 # puts them near 1.05 ns after the CLK4 pin at slow, later than the 0.5 ns

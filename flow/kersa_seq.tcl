@@ -23,6 +23,36 @@ proc figure {text name file} {
     return $value
 }
 
+# Endpoint and slack of every line of one group of a report in end format
+proc endpoints {text kind group file} {
+    set found {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {[regexp {^(max_delay/setup|min_delay/hold) group (\S+)} $line -> section name]} {
+            set inside [expr {$section eq $kind && $name eq $group}]
+        } elseif {$inside && [regexp {^(\S+)\s.*\s(-?[0-9.]+) \((MET|VIOLATED)\)\s*$} $line -> endpoint slack]} {
+            lappend found $endpoint $slack
+        }
+    }
+    if {[llength $found] == 0} {
+        fail "no $kind endpoint of group $group in $file"
+    }
+    return $found
+}
+
+proc least {pairs {pattern *} {match 1}} {
+    set least ""
+    foreach {endpoint slack} $pairs {
+        if {[string match $pattern $endpoint] == $match && ($least eq "" || $slack < $least)} {
+            set least $slack
+        }
+    }
+    if {$least eq ""} {
+        fail "no endpoint [expr {$match ? {matches} : {outside}}] $pattern"
+    }
+    return $least
+}
+
 foreach name {SIGNOFF_DIR FLOW_HOME} {
     if {![info exists env($name)] || $env($name) eq ""} {
         fail "$name is not set"
@@ -100,6 +130,28 @@ report_checks -path_delay min_max -group_path_count 3 -format full_clock_expande
   -fields {slew cap fanout} -digits 3 >> @REPORT@
 report_check_types -max_slew -max_capacitance -max_fanout -min_pulse_width \
   -violators >> @REPORT@
+
+# pin to window, launched by the falling edge that moves the phase count
+foreach window {EQ WLEN SE SAEN OLE WEN CYC} {
+  report_checks -fall_from [get_clocks CLK4] -to [get_ports $window] -path_delay max \
+    -format full -digits 3 > @REPORT@.$window
+  report_checks -fall_from [get_clocks CLK4] -to [get_ports $window] -path_delay min \
+    -format full -digits 3 > @REPORT@.$window.min
+}
+
+# pin timing: every input, the clock's low half and each input's load
+foreach {group ports} {A {A[*]} DIN {DIN[*]} WE WE CE CE RST_N RST_N} {
+  foreach check {max min} {
+    report_checks -from [get_ports $ports] -path_delay $check -format end -digits 3 \
+      -group_path_count 100 -endpoint_path_count 1 > @REPORT@.in_$group.$check
+  }
+}
+report_checks -fall_from [get_clocks CLK4] -rise_to [get_clocks CLK4] -path_delay max \
+  -format end -digits 3 > @REPORT@.low_half
+foreach port [get_ports -filter "direction == input"] {
+  set name [get_full_name $port]
+  report_net -digits 4 $name > "@REPORT@.net_$name"
+}
 set channel [open @REPORT@ a]
 puts $channel "session = 1"
 close $channel
@@ -128,8 +180,77 @@ close $channel
         }
     }
     set worst($corner) [expr {min($slack(max), $slack(min))}]
+
+    # The falling edge leaves the CLK4 pin half a period after the rising one.
+    set window_delay($corner) ""
+    set window_early($corner) ""
+    foreach window {EQ WLEN SE SAEN OLE WEN CYC} {
+        foreach {file bound} [list $report.$window late $report.$window.min early] {
+            set text [slurp $file]
+            if {![regexp {clock CLK4 \(fall edge\)} $text]
+                    || ![regexp -line {^\s*(\S+)\s+data arrival time\s*$} $text -> arrival]
+                    || ![string is double -strict $arrival]} {
+                fail "no arrival from the falling edge at $window in $file"
+            }
+            set delay [expr {$arrival - 1.25}]
+            if {$bound eq "late" && ($window_delay($corner) eq "" || $delay > $window_delay($corner))} {
+                set window_delay($corner) $delay
+            }
+            if {$bound eq "early" && ($window_early($corner) eq "" || $delay < $window_early($corner))} {
+                set window_early($corner) $delay
+            }
+        }
+    }
+
+    # pin timing
+    # The SDC sets the command inputs 1.25 ns after a rising edge and RST_N's
+    # release 1.875 ns after it, so each slack turns into a requirement at
+    # the pins: setup and recovery before the capturing edge, hold and
+    # removal after the launching one.
+    foreach group {A DIN WE CE} {
+        set file $report.in_$group.max
+        set setup [least [endpoints [slurp $file] max_delay/setup CLK4 $file]]
+        set file $report.in_$group.min
+        set hold [least [endpoints [slurp $file] min_delay/hold CLK4 $file]]
+        lappend pins($corner) setup_$group ns [expr {1.25 - $setup}] hold_$group ns [expr {1.25 - $hold}]
+    }
+    set file $report.in_RST_N.max
+    set pairs [endpoints [slurp $file] max_delay/setup asynchronous $file]
+    lappend pins($corner) recovery_fall ns [expr {1.875 - [least $pairs phase*]}] \
+        recovery_rise ns [expr {0.625 - [least $pairs phase* 0]}]
+    set file $report.in_RST_N.min
+    set pairs [endpoints [slurp $file] min_delay/hold asynchronous $file]
+    lappend pins($corner) removal_fall ns [expr {0.625 - [least $pairs phase*]}] \
+        removal_rise ns [expr {1.875 - [least $pairs phase* 0]}]
+    set file $report.low_half
+    lappend pins($corner) clock_low_min ns [expr {1.25 - [least [endpoints [slurp $file] max_delay/setup CLK4 $file]]}]
+
+    # input load, pin and wire, the larger of its two extraction bounds
+    foreach group {CLK4 A DIN WE CE RST_N} {
+        set largest ""
+        foreach file [glob -nocomplain $report.net_$group*] {
+            if {![regexp -line {Total capacitance: ([0-9.]+)-([0-9.]+)} [slurp $file] -> low high]} {
+                fail "no capacitance in $file"
+            }
+            if {$largest eq "" || $high > $largest} {
+                set largest $high
+            }
+        }
+        if {$largest eq ""} {
+            fail "no net report of $group at $corner"
+        }
+        lappend pins($corner) input_cap_$group ff [expr {1000 * $largest}]
+    }
 }
 
 puts "route_violations = $violations"
 puts "slack_slow_ns = $worst(slow)"
 puts "slack_fast_ns = $worst(fast)"
+puts "window_delay_slow_ns = [format %.3f $window_delay(slow)]"
+puts "window_delay_fast_ns = [format %.3f $window_delay(fast)]"
+puts "window_early_fast_ns = [format %.3f $window_early(fast)]"
+foreach corner {slow fast} {
+    foreach {name unit value} $pins($corner) {
+        puts "[string tolower $name]_${corner}_$unit = [format %.3f $value]"
+    }
+}

@@ -27,6 +27,7 @@ endef
 
 .PHONY: plots curves curve-runs curve-table $(PLOTS)
 plots: $(PLOTS)
+$(PLOTS): packages
 
 $(PLOTS_DIR)/march_dout_tt.png:
 	$(plots_named)
@@ -81,7 +82,7 @@ CURVE_POINTS := $(foreach corner,$(CURVE_CORNERS),$(foreach temp,$(CURVE_TEMPS),
 CURVE_LOGS := $(CURVE_POINTS:%=$(CURVES_DIR)/%.log)
 CURVES_NAME = $(or $(RUN_NAME),make curves on commit $(shell git --no-optional-locks describe --always --dirty 2>/dev/null))
 
-curves: all
+curves: packages all
 	@status=0; $(MAKE) --no-print-directory -k -j2 curve-runs || status=1; \
 	$(MAKE) --no-print-directory curve-table || status=1; \
 	mkdir -p $(PLOTS_DIR); \

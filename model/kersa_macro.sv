@@ -7,10 +7,10 @@
 // the latch enable, the regeneration and the output stage. A write lands when
 // the cell flips inside its word-line window. Every delay and charge comes
 // from block runs at one corner. The defaults are the model bench's figures
-// at tt, to four digits, as it printed them in CI run R6 of the datasheet.
+// at tt, to four digits.
 module kersa_macro #(
-  // sequencer output, CLK4 edge to bridge at half swing
-  parameter real T_SEQUENCER_NS = 0.5,
+  // sequencer output, CLK4 falling edge to bridge at half swing
+  parameter real T_SEQUENCER_NS = 1.05,
   // control block, from the sequencer's outputs
   parameter real T_SE_FALL_NS = 0.2513,
   parameter real T_LE_NS = 0.2692,
@@ -35,9 +35,9 @@ module kersa_macro #(
   // write: word line at half swing to the cell's flip
   parameter real T_FLIP_NS = 0.1339,
   // supply charge of a read, a write and an idle cycle
-  parameter real Q_READ_C = 3.706e-12,
-  parameter real Q_WRITE_C = 3.091e-12,
-  parameter real Q_IDLE_C = 8.06e-15,
+  parameter real Q_READ_C = 3.669e-12,
+  parameter real Q_WRITE_C = 3.075e-12,
+  parameter real Q_IDLE_C = 36.62e-15,
   // operating range
   parameter real VDD_MIN_V = 1.08,
   parameter real VDD_MAX_V = 1.32,
@@ -105,19 +105,23 @@ module kersa_macro #(
 
   // write
   // The cell flips T_FLIP_NS after its word line rises. A word line or a
-  // write enable that closes first leaves the word unknown.
+  // write enable that closes first leaves the word unknown. The macro holds
+  // the row, the column and the data from the window's rise, so a change of
+  // RA, CA or D under the window does not reach the cell.
   always @(posedge WENI) begin : write_access
     realtime flip;
     logic [5:0] target;
+    logic [3:0] data;
     writes = writes + 1;
     energy_j = energy_j + Q_WRITE_C * VDD;
     target = {RA, CA};
+    data = D;
     flip = $realtime + T_SEQUENCER_NS + T_WL_RISE_NS + T_FLIP_NS;
     fork
       begin
         #(flip - $realtime);
-        if (WLENI && WENI && supply_ok() && !$isunknown(D))
-          memory[target] = D;
+        if (WLENI && WENI && supply_ok() && !$isunknown(data))
+          memory[target] = data;
         else
           memory[target] = 'x;
       end

@@ -1,12 +1,15 @@
 `timescale 1ns / 1fs
 
 // Phase sequencer of the KERSA macro. CLK4 splits each 10 ns access into four
-// phases P0..P3, and every window is a CLK4 register loaded from the phase count
-// and the command. The command is registered at the start of P3 by CLK4 through
-// the kit clock gate sg13g2_lgcp_1, which is open for that edge only. A
-// registered CE low gives standby, with EQ on and all other windows off. Reset
-// parks the count in P2, so the first CLK4 edge after RST_N rises opens P3 and
-// the second one is the first access edge.
+// phases P0..P3 at its rising edges, and a Gray-coded phase count moves on the
+// falling edge half a phase earlier, so the windows, decoded from the count
+// and the command, reach the macro near the rising edges that open their
+// phases. The command is registered at the rising edge that opens P3 through
+// the kit clock gate sg13g2_lgcp_1, and CYC marks the access: the rising edge
+// at which it is high opens P0. A registered CE low gives standby, with EQ on
+// and every other window off. Reset parks the count in P3 with the command
+// cleared, so the first rising edge after RST_N rises registers the next
+// command and the second one is the first access edge.
 module kersa_seq (
   input  logic       CLK4,
   input  logic       RST_N,
@@ -26,42 +29,36 @@ module kersa_seq (
   output logic [3:0] D
 );
 
-  localparam logic [1:0] P0 = 2'd0;
-  localparam logic [1:0] P1 = 2'd1;
-  localparam logic [1:0] P2 = 2'd2;
-  localparam logic [1:0] P3 = 2'd3;
+  // Gray code, one bit a phase
+  localparam logic [1:0] P3 = 2'b00;
+  localparam logic [1:0] P0 = 2'b01;
+  localparam logic [1:0] P1 = 2'b11;
+  localparam logic [1:0] P2 = 2'b10;
 
   logic [1:0] phase;
-  logic [1:0] next_phase;
   logic       command_clock;
   logic       enable;
   logic       write;
   logic       read_access;
   logic       write_access;
 
-  assign next_phase   = phase + 2'd1;
-  assign read_access  = enable & ~write;
-  assign write_access = enable & write;
-
-  // phase counter
-  always_ff @(posedge CLK4 or negedge RST_N) begin
-    if (!RST_N) phase <= P2;
-    else        phase <= next_phase;
+  // phase count
+  always_ff @(negedge CLK4 or negedge RST_N) begin
+    if (!RST_N) phase <= P3;
+    else        phase <= {phase[0], ~phase[1]};
   end
 
   // command clock
-  // Enabled through P2, the gate passes only the CLK4 edge that opens P3. This
-  // keeps the command registers off the 400 MHz clock, and unlike a register's
-  // output as a clock it leaves them timed from CLK4.
+  // The gate latches the count while CLK4 is low, so it passes only the rising
+  // edge that opens P3. This keeps the command registers off the 400 MHz
+  // clock and leaves them timed from CLK4.
   sg13g2_lgcp_1 command_gate (
     .GCLK(command_clock),
     .CLK (CLK4),
-    .GATE(phase == P2)
+    .GATE(phase == P3)
   );
 
   // command registers
-  // They change just after the edge that opens P3, and the windows first use
-  // them at the next edge.
   always_ff @(posedge command_clock or negedge RST_N) begin
     if (!RST_N) begin
       enable <= 1'b0;
@@ -79,24 +76,18 @@ module kersa_seq (
   end
 
   // windows
-  always_ff @(posedge CLK4 or negedge RST_N) begin
-    if (!RST_N) begin
-      EQ   <= 1'b1;
-      WLEN <= 1'b0;
-      SE   <= 1'b0;
-      SAEN <= 1'b0;
-      OLE  <= 1'b0;
-      WEN  <= 1'b0;
-      CYC  <= 1'b0;
-    end else begin
-      EQ   <= next_phase == P3 || !enable;
-      WLEN <= (enable && next_phase == P0) || (write_access && next_phase == P1);
-      SE   <= read_access && next_phase == P0;
-      SAEN <= read_access && (next_phase == P1 || next_phase == P2);
-      OLE  <= read_access && next_phase == P1;
-      WEN  <= write_access && (next_phase == P0 || next_phase == P1);
-      CYC  <= next_phase == P0;
-    end
-  end
+  // The command changes only in the middle of P3, where no window depends on
+  // it, and the count changes one bit at a time. Each window reads every
+  // input once, so no single change can make it glitch.
+  assign read_access  = enable & ~write;
+  assign write_access = enable & write;
+
+  assign EQ   = (~phase[1] & ~phase[0]) | ~enable;
+  assign WLEN = enable & phase[0] & (~phase[1] | write);
+  assign SE   = read_access & ~phase[1] & phase[0];
+  assign SAEN = read_access & phase[1];
+  assign OLE  = read_access & phase[1] & phase[0];
+  assign WEN  = write_access & phase[0];
+  assign CYC  = ~phase[1] & phase[0];
 
 endmodule

@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # Usage: stimulus.tcl ?--reset-cycles N? ?--ops FILE? out.vec out.sched ?OP ...?
-#   OP is "w ADDR DATA", "r ADDR" or "n" (CE low for one access)
+#   OP is "w ADDR DATA", "r ADDR", "n" (CE low for one access) or
+#   "reset NS" (RST_N falls NS ns after the edge of the access before it)
 
 set period 2.5
 set access 10.0
@@ -73,6 +74,7 @@ foreach word $positional {
 }
 
 set accesses {}
+set resets [dict create]
 while {[llength $words] > 0} {
     set words [lassign $words op]
     switch -- $op {
@@ -88,6 +90,19 @@ while {[llength $words] > 0} {
         }
         n {
             lappend accesses [list n - -]
+        }
+        reset {
+            if {[llength $words] < 1} { fail "reset needs a time in ns" }
+            set words [lassign $words offset]
+            set index [expr {[llength $accesses] - 1}]
+            if {$index < 0} { fail "reset needs an access before it" }
+            if {[dict exists $resets $index]} { fail "two resets in access $index" }
+            # RST_N must rise a quarter period before the next command edge
+            set latest [expr {$access - $period - $period / 4}]
+            if {![string is double -strict $offset] || $offset <= 0 || $offset >= $latest} {
+                fail "reset time '$offset' is not between 0 and $latest ns"
+            }
+            dict set resets $index $offset
         }
         default {
             fail "unknown operation '$op'"
@@ -123,6 +138,19 @@ for {set edge 1} {$edge * $period < $end} {incr edge} {
 event 0 reset 0
 event $reset_rise reset 1
 event 0 command {0 0 0 0}
+
+# resets within the run
+# RST_N rises as it does after the first reset, a quarter period before the
+# edge that registers the next command, so the accesses keep their edges.
+set reset_lines {}
+dict for {index offset} $resets {
+    set edge [expr {$first_edge + $index * $access}]
+    set fall [expr {$edge + $offset}]
+    set rise [expr {$edge + $access - $period - $period / 4}]
+    event $fall reset 0
+    event $rise reset 1
+    lappend reset_lines [format "# reset %d %.3f %.3f" $index $fall $rise]
+}
 
 # An idle access follows the last one, so the last access runs to its P3 edge.
 set schedule {}
@@ -161,6 +189,10 @@ if {[catch {
 
     set channel [open $sched_file w]
     puts $channel "# clock_ns $period reset_release_ns $reset_rise end_ns [format %.3f $end]"
+    if {[llength $reset_lines] > 0} {
+        puts $channel "# reset index fall_ns rise_ns"
+        puts $channel [join $reset_lines \n]
+    }
     puts $channel "# index edge_ns op address data"
     puts $channel [join $schedule \n]
     close $channel

@@ -63,13 +63,23 @@ Xweni WENI WENN VDD VSS kersa_inv
 Xwen WENN WEN VDD VSS kersa_ctrldrv
 Xwenb WENI WENB VDD VSS kersa_ctrldrv
 
+* column address hold
+* The column address is held while the WEN line is high. WEN's fall turns the
+* write drivers off at once, while a new column reaches the mux only after the
+* hold clock, the latch, the select gate and its driver, so no column change
+* meets an enabled write driver.
+Xcaholdb WEN CAHOLDB VDD VSS kersa_inv
+Xcahold CAHOLDB CAHOLD VDD VSS kersa_inv
+Xca0 CA0 CA0B CAHOLD CAHOLDB VDD VSS kersa_hold
+Xca1 CA1 CA1B CAHOLD CAHOLDB VDD VSS kersa_hold
+Xca0t CA0B CA0T VDD VSS kersa_inv
+Xca1t CA1B CA1T VDD VSS kersa_inv
+
 * column selects
-Xca0 CA0 CA0B VDD VSS kersa_inv
-Xca1 CA1 CA1B VDD VSS kersa_inv
 Xcs0nand CA1B CA0B CSN0 VDD VSS kersa_nand2
-Xcs1nand CA1B CA0 CSN1 VDD VSS kersa_nand2
-Xcs2nand CA1 CA0B CSN2 VDD VSS kersa_nand2
-Xcs3nand CA1 CA0 CSN3 VDD VSS kersa_nand2
+Xcs1nand CA1B CA0T CSN1 VDD VSS kersa_nand2
+Xcs2nand CA1T CA0B CSN2 VDD VSS kersa_nand2
+Xcs3nand CA1T CA0T CSN3 VDD VSS kersa_nand2
 Xcs0 CSN0 CS0 VDD VSS kersa_ctrldrv
 Xcs1 CSN1 CS1 VDD VSS kersa_ctrldrv
 Xcs2 CSN2 CS2 VDD VSS kersa_ctrldrv

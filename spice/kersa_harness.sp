@@ -2,10 +2,12 @@
 .include sg13g2_stdcell.spice
 
 .subckt kersa_harness VDD VSS EQI WLEN SEI SAENI OLEI WENI RA0 RA1 RA2 RA3 CA0 CA1 D0 D1 D2 D3
-+ supply=1.2 vectors="kersa.vec" image="kersa_seq.vvp"
-* The vector file and the Icarus image are opened from the working folder. A
-* missing one only draws a warning and leaves every output low, so benches must
-* check that the outputs move.
++ supply=1.2 vectors="kersa.vec" image="kersa_seq.vvp" delay=0.825n
+* The vector file and the Icarus image are named without a folder, as ngspice
+* lowers the case of file names in the circuit. Each deck links both into its
+* run folder with scripts/link_inputs.sh before tran, which stops the run when
+* one is missing. Left to d_cosim and d_source, a missing file only draws a
+* warning and leaves every output low.
 
 * stimulus
 astimulus [clk4 rst_n ce we a0 a1 a2 a3 a4 a5 din0 din1 din2 din3] stimulus
@@ -15,13 +17,14 @@ astimulus [clk4 rst_n ce we a0 a1 a2 a3 a4 a5 din0 din1 din2 din3] stimulus
 * Digital nets carry a _logic suffix because the bare names are ports here.
 * d_cosim takes every bus MSB first, so A and DIN are listed in reverse and the
 * ports follow the module's own order. The output delay puts the bridge
-* outputs at half swing 0.5 ns after the CLK4 edge at every corner, the slow
-* clock-to-output of sg13g2_dfrbp_1 rounded up, and buf_2 adds its own delay.
+* outputs at half swing 0.85 ns after CLK4's falling edge at every corner, the
+* bound to which the flow holds the routed sequencer's windows from its CLK4
+* pin at the slow corner with the 5% derate. buf_2 adds its own delay.
 asequencer [clk4 rst_n ce we a5 a4 a3 a2 a1 a0 din3 din2 din1 din0]
 + [eq_logic wlen_logic se_logic saen_logic ole_logic wen_logic cyc_logic
 + ra3_logic ra2_logic ra1_logic ra0_logic ca1_logic ca0_logic
 + d3_logic d2_logic d1_logic d0_logic] sequencer
-.model sequencer d_cosim simulation="ivlng" sim_args=[{image}] delay=0.475n
+.model sequencer d_cosim simulation="ivlng" sim_args=[{image}] delay={delay}
 
 * bridges
 abridge [eq_logic wlen_logic se_logic saen_logic ole_logic wen_logic

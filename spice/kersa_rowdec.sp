@@ -3,17 +3,30 @@
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + VDD VSS
 
-* address complements
-Xcomp0 RA0 RA0B VDD VSS kersa_inv
-Xcomp1 RA1 RA1B VDD VSS kersa_inv
-Xcomp2 RA2 RA2B VDD VSS kersa_inv
-Xcomp3 RA3 RA3B VDD VSS kersa_inv
+* address hold
+* The address is held while WLEN is high, since a reset clears RA in the same
+* step as WLEN. WLEN's fall turns the word line off through the row gate and
+* its driver, while a new address reaches a row gate only after the hold
+* clock, the latch, the predecoder's gate and its driver, so the word line is
+* off first by construction.
+Xholdb WLEN HOLDB VDD VSS kersa_inv
+Xhold HOLDB HOLD VDD VSS kersa_inv
+Xhold0 RA0 RA0B HOLD HOLDB VDD VSS kersa_hold
+Xhold1 RA1 RA1B HOLD HOLDB VDD VSS kersa_hold
+Xhold2 RA2 RA2B HOLD HOLDB VDD VSS kersa_hold
+Xhold3 RA3 RA3B HOLD HOLDB VDD VSS kersa_hold
+
+* held address
+Xtrue0 RA0B RA0T VDD VSS kersa_inv
+Xtrue1 RA1B RA1T VDD VSS kersa_inv
+Xtrue2 RA2B RA2T VDD VSS kersa_inv
+Xtrue3 RA3B RA3T VDD VSS kersa_inv
 
 * low pair; each low line drives four row gates, so two inverters in parallel
 Xlow0 RA1B RA0B PLB0 VDD VSS kersa_nand2
-Xlow1 RA1B RA0 PLB1 VDD VSS kersa_nand2
-Xlow2 RA1 RA0B PLB2 VDD VSS kersa_nand2
-Xlow3 RA1 RA0 PLB3 VDD VSS kersa_nand2
+Xlow1 RA1B RA0T PLB1 VDD VSS kersa_nand2
+Xlow2 RA1T RA0B PLB2 VDD VSS kersa_nand2
+Xlow3 RA1T RA0T PLB3 VDD VSS kersa_nand2
 Xlowdrv0a PLB0 PL0 VDD VSS kersa_inv
 Xlowdrv0b PLB0 PL0 VDD VSS kersa_inv
 Xlowdrv1a PLB1 PL1 VDD VSS kersa_inv
@@ -25,9 +38,9 @@ Xlowdrv3b PLB3 PL3 VDD VSS kersa_inv
 
 * high pair
 Xhigh0 RA3B RA2B PHB0 VDD VSS kersa_nand2
-Xhigh1 RA3B RA2 PHB1 VDD VSS kersa_nand2
-Xhigh2 RA3 RA2B PHB2 VDD VSS kersa_nand2
-Xhigh3 RA3 RA2 PHB3 VDD VSS kersa_nand2
+Xhigh1 RA3B RA2T PHB1 VDD VSS kersa_nand2
+Xhigh2 RA3T RA2B PHB2 VDD VSS kersa_nand2
+Xhigh3 RA3T RA2T PHB3 VDD VSS kersa_nand2
 Xhighdrv0 PHB0 PH0 VDD VSS kersa_inv
 Xhighdrv1 PHB1 PH1 VDD VSS kersa_inv
 Xhighdrv2 PHB2 PH2 VDD VSS kersa_inv

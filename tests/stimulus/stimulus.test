@@ -95,5 +95,19 @@ test stimulus-13 {a missing operations file is an error} -body {
     stimulus --ops [file join $workdir none.ops] r 1
 } -returnCodes error -match glob -result {*none.ops*}
 
+test stimulus-14 {a reset falls after its access edge and rises before the next command edge} -body {
+    stimulus w 63 15 reset 0.6 n r 0
+    list [lrange [row 22.5] 0 1] [lrange [row 23.1] 0 1] [lrange [row 29.375] 0 1] \
+        [lsearch -inline [split [slurp seq.sched] \n] {# reset [0-9]*}] [lindex [schedule] 2]
+} -result {{1s 1s} {1s 0s} {0s 1s} {# reset 0 23.100 29.375} {2 42.500 r 0 -}}
+
+test stimulus-15 {a reset too late for the next command is an error} -body {
+    stimulus w 63 15 reset 7
+} -returnCodes error -match glob -result {*reset time '7'*}
+
+test stimulus-16 {a reset before any access is an error} -body {
+    stimulus reset 1 r 0
+} -returnCodes error -match glob -result {*access before it*}
+
 file delete -force $workdir
 cleanupTests

@@ -171,9 +171,11 @@ make sim     # checkerboard and its inverse on the whole macro at typical, with 
 make test    # what CI runs: build, tcltest tests, signoff run on signoff/slice.toml and signoff/kersa.toml
 ```
 
+Both commands first run `scripts/packages.sh`, which installs the Debian packages tcl, make, patch, git, mawk and gnuplot-nox where they are missing, as root or through sudo.
+
 `make sim` runs the march at tt, four ngspice runs of 672.5 ns side by side on the whole macro's transistors. It says so when it starts and prints each run's simulated time every 30 s, so a slow run can be told from a stuck one. It took 12.9 minutes and 48 core minutes on this machine's 8 cores, on the working tree before commit eab369c, with other work beside it. DOUT is plotted with gnuplot into `build/sim/march_dout.png`.
 
-`make` builds the xschem netlists with the kit's xschemrc, the array netlist (typed out by `scripts/gen_array.tcl`, committed beside it), the Icarus image of the sequencer for ngspice's d_cosim (with the kit's Verilog cell models, for its clock gate), its Yosys netlist on sg13g2_stdcell with a SPICE wrapper, and the drawn slice (`make layout`, Magic with the kit's magicrc, into `build/layout/`). The tools needed are ngspice with XSPICE and OSDI, xschem, Icarus Verilog, Yosys, Magic, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, tclsh with tcltest, gnuplot (Debian's gnuplot-nox, which `.ci/run` installs), and `signoff`; sign-off runs the kit's KLayout DRC deck and netgen itself.
+`make` builds the xschem netlists with the kit's xschemrc, the array netlist (typed out by `scripts/gen_array.tcl`, committed beside it), the Icarus image of the sequencer for ngspice's d_cosim (with the kit's Verilog cell models, for its clock gate), its Yosys netlist on sg13g2_stdcell with a SPICE wrapper, the routed sequencer (`make routed`, one run of the stock flow into `build/routed/`, converted by the same script with each net's wire capacitance from the flow's SPEF and the clock tree on a supply of its own, for the power and standby benches), and the drawn slice (`make layout`, Magic with the kit's magicrc, into `build/layout/`). The tools needed are ngspice with XSPICE and OSDI, xschem, Icarus Verilog, Yosys, Magic, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, tclsh with tcltest, gnuplot (Debian's gnuplot-nox, which `.ci/run` installs), and `signoff`; sign-off runs the kit's KLayout DRC deck and netgen itself.
 
 Three benches of `signoff/kersa.toml` are not circuits. The model bench (`benches/model.tcl`) simulates each block alone at the corner, writes the timed model's parameters, reads in Icarus with the model and on the transistors, and prints both access times. The logic bench (`benches/logic.tcl`) runs the self-checking bench and the reset test in Icarus. The flow bench (`flow/kersa_seq.tcl`) takes the sequencer through the stock OpenROAD flow and times it at the slow and fast corners; `make flow` runs it alone, in about 90 s.
 

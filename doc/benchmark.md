@@ -217,5 +217,5 @@ The whole run stays over the 30-minute aim (ci_time in the pending list). The ma
 
 Run R6 (commit 9905f7e), the same command after the model bench took its control-line loads from the mc deck, took 59 minutes for `make test` and 428.0 minutes of user and 1.4 of system time, 429 core minutes, on a quiet machine, in the clone folder `/tmp/kersa-ci-r6`. Sign-off's spec group took 3,260 s. Its figures are R5's except the model bench's, which moved by under 1 ps.
 
-A first run of the same commit, in a clone folder made by `mktemp` (`/tmp/ci.pcJ1`), was stopped after 69 minutes: with capitals in the path, ngspice lowercased the sequencer's image and vector paths, and the march runs hung (`doc/failures.md`, and clone_path_case in the pending list). It made no figures.
+A first run of the same commit, in a clone folder made by `mktemp` (`/tmp/ci.pcJ1`), was stopped after 69 minutes: with capitals in the path, ngspice lowercased the sequencer's image and vector paths, and the march runs hung (`doc/failures.md`). It made no figures.
 

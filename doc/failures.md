@@ -105,6 +105,28 @@ The first run of the planted fault nor_stack_width at ss stopped the model bench
 
 The model's energy a cycle at tt came out about 40% above the power bench's. Most of the excess is in the control block run, which loads each control line as the mc bench does. Reading the mc deck for it showed that EQ and EQB carry the twelve equalizers of the columns outside the slice twice: once as real kersa_eq devices, which the row-0 cells of those columns need, and once inside the capacitance that stands for the three slices left out (354 fF on EQ, 254 fF on EQB, three slices' gate area and wiring, equalizers included). The EQ line is therefore heavier in mc than in the macro, so EQ falls later and the word line opens later there. That errs on the safe side for every row that mc holds (access, read and write margins, the EQ-to-word-line gap), and the whole-macro benches (march, power, drift) carry the real load. Not mended in this landing, as it makes mc pessimistic only; the lever is to take the twelve equalizers' gate area out of mc's EQ and EQB capacitance.
 
-## Benches lose the sequencer in a folder whose path has capitals
+## Benches lost the sequencer in a folder whose path has capitals
 
-A CI run on a clean clone in `/tmp/ci.pcJ1` (a `mktemp` name) failed where every earlier clone path had been lower case. ngspice lowercases the circuit part of a deck, quoted strings included, so the harness's `image` and `vectors` parameters became `/tmp/ci.pcj1/...`. d_cosim could not open the sequencer's Icarus image and d_source could not open its vectors. The mc and drift runs then ran without a sequencer and missed their measures, and three or four of the four march runs at each corner hung in the co-simulation until the run was stopped after 69 minutes. Not mended in this landing: a run with a lower-case clone path, as in runs R1 to R6, is unaffected. A test in a folder of its own (`/tmp/CaseT`, not kept) showed the way. Keep the paths out of the circuit part: pass the image and the vectors by name only, relative to the run folder, and link them there from a `shell` line in `.control`, which keeps its case and runs before the transient opens the image. The case stands in the pending list until then.
+A CI run on a clean clone in `/tmp/ci.pcJ1` (a `mktemp` name) failed where every earlier clone path had been lower case. ngspice lowercases the circuit part of a deck, quoted strings included, so the harness's `image` and `vectors` parameters became `/tmp/ci.pcj1/...`. d_cosim could not open the sequencer's Icarus image and d_source could not open its vectors, and both only warned. The mc and drift runs then ran without a sequencer and missed their measures, and three or four of the four march runs at each corner hung in the co-simulation until the run was stopped after 69 minutes.
+
+The decks now name the image and the vectors without a folder. A `shell` line at the top of `.control`, which keeps its case, runs `scripts/link_inputs.sh` to link both into the run folder before `tran`, and XSPICE code models open their files only at the first time step. The script writes `inputs_ready.ng` once every file is there and not empty, and the deck sources it next. In batch mode ngspice stops with a fatal error where it cannot source a file, while a failed `shell` command alone does not stop it, so a bench without its image or vectors now fails in seconds. `tests/cosim/clone_path.test` runs the harness from a folder named `Clone.Case`, with its image and without it. `signoff sim signoff/kersa.toml mc --corner tt --samples 0` gave the same figures in a copy of the tree at `/work/runs/a/Case.Clone` (not kept) as in the checkout, and was voided in 3 s there with the image moved away.
+
+## Access counted from the bench's edge, not the CLK4 pin
+
+The harness put the sequencer's windows out 0.5 ns after an ideal CLK4 edge, and mc counted the access from that edge. The routed sequencer puts its windows 0.60 to 0.65 ns after its CLK4 pin at the slow corner, clock tree included, so R6's worst sample of 4.9615 ns was 5.06 to 5.11 ns from the pin, and a nominal read at ss, 105 C with the later windows missed its 5.0 ns DOUT sample. The cause was a bench boundary that left the clock tree out, and a cycle whose SE fell 3.5 ns after the pin's edge where the specification has it fall at 2.5 ns.
+
+The sequencer now moves a Gray-coded phase count on CLK4's falling edge and decodes the windows from it, so they reach the macro near the pin's rising edges, half a phase earlier than before, with every window interval kept. The benches put the windows out 1.05 ns after the falling edge, the routed netlist's slowest window at the flow's slow corner with its derate (0.995 ns) rounded up, and the flow bench holds its figure under that. Nominal mc runs at ss, 1.08 V on the working tree then read 4.15 ns at -40 C and 4.21 ns at 105 C from the pin, and the write margin grew from 0.77 to 1.47 ns.
+
+## Power grid did not fit the smaller sequencer
+
+With seven window registers gone, the stock flow's floorplan at 30% utilization was too narrow for the TopMetal1 straps of the platform's power grid (PDN-0185, 51.8 um against 53.6 um). The sequencer is now placed at 20% utilization.
+
+## RST_N recovery timed against the wrong edge
+
+RST_N's release was constrained 1.875 ns after CLK4's rising edge. Once the phase count moved to the falling edge, the timer checked its recovery against the falling edge 0.625 ns before the release and reported -0.66 ns of slack. The release is now given 0.625 ns after the falling edge, where the benches put it, so recovery is checked against the next falling edge.
+
+## Reset during a write could reach an open word line
+
+The design review saw RST_N low 0.6 ns into P1 of a write raise the unaddressed WL0 to 0.81 to 1.21 V (tt, fs and ff, 105 C) and pull DL to 0.15 V under the open word line. The sequencer clears WLEN, WEN, RA, CA and D asynchronously in the same step, and it must: CLK4 may be stopped during reset, and RA, CA and D may not be unknown after it. The macro, however, let a change of RA, CA or D through to its decoder, column mux and write driver whenever it came, so the order at the word line rested on a race between the windows' paths and the address's paths. On the current tree the race happens to go the right way: `signoff sim signoff/kersa.toml reset_write` without the latches read an unaddressed word line of at most 0.017 VDD (tt, ff, fs), because WLEN reaches the row gates in two stages and the address in four. With the windows' fall put 0.3 ns behind the address at the sequencer's bridges (our own copy of the deck, tt, `/work/runs/c/dbg_before_skew`, not kept), WL0 rose to the full supply and an unaddressed cell's node moved 0.13 VDD.
+
+The macro now holds its decoded row while WLEN is high and its column address and data while WEN is high, in transparent latches (kersa_hold) that close while the window is open: four on RA in kersa_rowdec, two on CA in kersa_ctrl, and four on D in kersa_dhold between the D pins and the slices. Each latch clock is taken from the window line itself, so the window's fall turns the word line or the write driver off before the latch opens, by construction: two stages from WLEN to the word line against at least four from WLEN through the latch to a row gate, and none from WEN to the write driver's stack against four to its data input. The same skewed copy then read 0.0025 VDD on the unaddressed word lines. reset_write now cuts a write of word 63 with RST_N 0.6 ns after and 0.1 ns before an edge in P0 and P1 in one run; it read at most 0.0032 VDD on the unaddressed word lines and 0.048 VDD of cell disturbance at tt, ff and fs, the latter the written row's ordinary half-select bump, which is still settling when RST_N falls, and every cut write left its cell at a rail. Nominal mc at ss, 105 C moved by a few picoseconds (write margin 1.4726 to 1.4662 ns at 1.08 V, access 4.2095 to 4.2080 ns). The current is the cost: `signoff sim signoff/kersa.toml power --corner tt` read 397.3 uA in all, the macro 216.0 uA and the sequencer 126.4 uA, against 392.1, 209.4 and 127.7 uA for the same deck without the latches (our own copy, `/work/runs/c/powerb_tt`), which leaves 2.7 uA under the 400 uA row. A block deck at tt with all six address bits and four data bits toggling on every write drew 11 uA more, 3.7 uA of it in the three latch clocks. Sharing one WEN clock pair between the column and data latches, and a clocked keeper in place of the ratioed one, are the levers left.
