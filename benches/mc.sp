@@ -22,11 +22,13 @@ rref half vref 5k
 Xreservoir vref 0 cap_cmim w=40u l=40u mm_ok=0
 
 * sequencer, its buffers and the decode
-* At 1.0 V the sequencer's windows take 1.15 ns from the falling CLK4 edge at
-* its pin, the routed netlist's slowest on transistors at ss, 1.0 V, 27 C
-* (make seq-path), against the 1.05 ns of the flow's slow corner.
+* The windows reach half swing 0.85 ns after the falling CLK4 edge, as in every
+* bench, and 0.90 ns after it at 1.0 V: the routed netlist's slowest window on
+* transistors at ss, 1.0 V, 27 C was 0.888 ns (make seq-path, commit 8697849
+* with the command clock alone given a tree), where the flow's slow corner has
+* no 1.0 V library.
 Xseq vdd 0 eqs wleni ses saens olei weni ra0 ra1 ra2 ra3 ca0 ca1 d0 d1 d2 d3 kersa_harness
-+ supply={vdd} vectors="mc.vec" image="kersa_seq.vvp" delay={vdd < 1.04 ? 1.125e-9 : 1.025e-9}
++ supply={vdd} vectors="mc.vec" image="kersa_seq.vvp" delay={vdd < 1.04 ? 0.875e-9 : 0.825e-9}
 Xctrl eqi wleni sei saeni olei weni ca0 ca1 equ eqb wlen se seb le leb rst rstb ole oleb
 + wen wenb cs0 cs1 cs2 cs3 csb0 csb1 csb2 csb3 vdd 0 kersa_ctrl
 Xrowdec ra0 ra1 ra2 ra3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15

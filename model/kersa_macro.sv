@@ -10,7 +10,7 @@
 // at tt, to four digits.
 module kersa_macro #(
   // sequencer output, CLK4 falling edge to bridge at half swing
-  parameter real T_SEQUENCER_NS = 1.05,
+  parameter real T_SEQUENCER_NS = 0.85,
   // control block, from the sequencer's outputs
   parameter real T_SE_FALL_NS = 0.2513,
   parameter real T_LE_NS = 0.2692,
