@@ -23,10 +23,9 @@ Xreservoir vref 0 cap_cmim w=40u l=40u mm_ok=0
 
 * sequencer, its buffers and the decode
 * The windows reach half swing 0.85 ns after the falling CLK4 edge, as in every
-* bench, and 0.90 ns after it at 1.0 V: the routed netlist's slowest window on
-* transistors at ss, 1.0 V, 27 C was 0.888 ns (make seq-path, commit 8697849
-* with the command clock alone given a tree), where the flow's slow corner has
-* no 1.0 V library.
+* bench, and 0.90 ns after it at 1.0 V, where the flow has no library: the
+* routed netlist's slowest window on transistors at ss, 1.0 V, 27 C was
+* 0.888 ns (make seq-path, commit 0faf60e).
 Xseq vdd 0 eqs wleni ses saens olei weni ra0 ra1 ra2 ra3 ca0 ca1 d0 d1 d2 d3 kersa_harness
 + supply={vdd} vectors="mc.vec" image="kersa_seq.vvp" delay={vdd < 1.04 ? 0.875e-9 : 0.825e-9}
 Xctrl eqi wleni sei saeni olei weni ca0 ca1 equ eqb wlen se seb le leb rst rstb ole oleb

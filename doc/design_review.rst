@@ -2,8 +2,9 @@ KERSA design review findings
 ============================
 
 The nine findings of the plan's design review, the cases of its second
-reading, and the cases of the reviews of the first landing and of the plan
-for the drawn slice, in this project's words. Each row says how the circuit
+reading, the cases of the reviews of the first landing and of the plan for
+the drawn slice, and the cases of the review of the landed specification and
+of the plan at the pins, in this project's words. Each row says how the circuit
 answers the case and which bench, test or run of this repository covers it.
 The rows come from reading the review. The README's table of results names
 the runs; the benches that hold a slice simulate its extraction, and the rest
@@ -274,3 +275,137 @@ Cases of the review of the plan for the drawn slice, the model and the logic
        cycle table, and RA, CA and D through each access. Each mismatch
        counts in logic.failures beside the data errors.
      - logic bench (logic_bench) and the fault ``seq_standby_eq`` in CI run R6
+
+
+Cases of the review of the landed design and of the plan at the pins
+--------------------------------------------------------------------
+
+Cases 21, 22 and the cell's part of case 29 concern the drawn array and are
+not answered here; they stand in the pending list. Case 23 is answered in part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - Access from the CLK4 pin. The harness released the windows 0.5 ns
+       after an ideal edge and mc counted from that edge, while the routed
+       sequencer puts its windows 0.60 to 0.65 ns after its pin, so the
+       worst access of run R6 was 5.06 to 5.11 ns from the pin.
+     - misses access_time as the user sees it
+     - Every clock-referenced figure counts from the pin. The co-simulated
+       sequencer puts its windows out 0.85 ns after the falling CLK4 edge,
+       the bound to which the flow holds the routed windows at its slow
+       corner with the derate (flow_window_delay), and 0.90 ns at 1.0 V,
+       from a transistor run of the routed netlist (make seq-path). The
+       same run at ss, 1.08 V, -40 and 105 C read 0.71 and 0.70 ns, under
+       the flow's figure. The model bench at ff takes 0.15 ns, under the
+       flow's earliest window at fast (flow_window_early_fast).
+     - mc (access_time, access_time_margin), flow, model bench in CI run R7
+   * - 20
+     - Supply current with the routed sequencer. The power bench simulated
+       the unplaced netlist with CLK4 from an ideal bridge on the clock
+       pins, so the clock tree's current fell to the excluded bench clock.
+     - misses supply_current
+     - The power and standby benches simulate the flow's netlist after
+       clock-tree synthesis and routing, with the SPEF's wire loads, CLK4
+       through one sg13g2_buf_4 on the bench clock's supply and the tree on
+       its own source. The tree on CLK4 itself, three buffers and a dummy
+       load at 400 MHz for three sinks, took 55 uA at tt and is gone: CTS
+       builds a tree on the gated command clock only. The window registers
+       are gone as well (case 30).
+     - power (supply_current, supply_current_margin) in CI run R7
+   * - 23
+     - The model's energy. Its control run held the twelve equalizers
+       outside the slice twice and the row decoder twice, and left out the
+       sequencer's cells.
+     - a published figure that is not what it claims
+     - Not built in this landing: the loads counted once, a block run of
+       the sequencer and the energy rows against a transistor read and
+       write stand in the pending list. The datasheet gives the power
+       bench's whole-macro energy beside the model's and says which holds.
+     - pending (model_energy)
+   * - 24
+     - A reset in P1 of a write clears WLEN, WEN, RA, CA and D in one step,
+       so the address and data may move under an open word line.
+     - costs margin
+     - The sequencer keeps its asynchronous clear, and the macro holds its
+       row (in kersa_rowdec, while WLEN is high) and its column select and
+       data (in kersa_ctrl and kersa_dhold, while WEN is high) in latches
+       that open a stage after their window falls. reset_write cuts a
+       write 0.6 ns after and 0.1 ns before an edge in P0 and in P1 with the
+       routed sequencer on transistors, so the reset's own skews are
+       simulated, and holds the unaddressed word lines and cells to 10% of
+       VDD. On this sequencer the window already wins the race by two gate
+       stages, and a copy with the latches made transparent also met both
+       rows at tt and ff; the latches make the order hold by construction.
+       The logic bench counts any change of RA, CA or D within a CLK4
+       period of WLEN or WEN.
+     - reset_write (reset_wl_max, reset_cell_disturb, written_cell_rail)
+       and logic bench in CI run R7
+   * - 25
+     - .ci/run on a fresh machine as root with a package missing ran the
+       variable assignment as a command.
+     - breaks the set-up
+     - scripts/packages.sh installs what make test and make sim use, as
+       root or through sudo with env, and both commands call it.
+     - .ci/run in CI run R7
+   * - 26
+     - No way for a user to find the access edge, and no pin timing.
+     - the macro can't be used safely
+     - CYC is a pin. The flow bench prints setup and hold of A, DIN, WE and
+       CE, recovery and removal of RST_N against both clock edges, CLK4's
+       least low time and each input's load at slow and fast, and the
+       datasheet tabulates them with DOUT's delay from the model bench.
+     - flow bench and model bench in CI run R7
+   * - 27
+     - A clone path with capitals hung the co-simulating benches.
+     - breaks CI by its path
+     - Image and vectors are named relative to the run folder and linked
+       there from .control; a missing one stops the run at once.
+     - tests/cosim/clone_path.test; CI run R7 from a path with capitals
+   * - 28
+     - Clearing the address an edge later leaves it unknown at power-up and
+       races the gated clock; a cut write can leave its cell anywhere.
+     - blocks logic_reset
+     - As case 24: the clear stays asynchronous and the macro holds. The
+       written cell is only required to end at a rail.
+     - reset_write and logic_reset in CI run R7
+   * - 29
+     - The model fault would no longer reach 5.0 ns once the access is near
+       4.3 ns from the pin.
+     - the fault check fails
+     - The model fault is aimed at the model's own row from the pin,
+       model_access_margin at 4.5 ns, with its catch margin in the README.
+     - fault nor_stack_width in CI run R7
+   * - 30
+     - A 250 uA budget that can't be held, and levers that fight.
+     - a budget that can't be held
+     - The plan's 360 uA split is an own row. The sequencer was settled
+       first: a two-bit Gray count on the falling edge with decoded windows
+       replaced the seven window registers on CLK4, then the delay was
+       taken from the routed result. The EQB-side pMOS is left for the
+       injection work.
+     - power (supply_current_margin) and flow in CI run R7
+   * - 31
+     - DOUT's delay from the pin typed by the flow bench, one slow delay at
+       every corner, and a 1.0 V read 0.15 ns optimistic.
+     - a figure not what it claims
+     - DOUT's delay comes from the model bench's transistor read at each
+       corner with that corner's routed delay, and the 1.0 V read takes its
+       own delay from the transistor run of the routed path.
+     - model bench and mc at 1.0 V in CI run R7
+   * - 32
+     - The access budget closed only with stronger drivers, as SE fell
+       about 3.5 ns after the pin's edge.
+     - costs margin and current
+     - The window set is launched half a phase earlier, on CLK4's falling
+       edge, so SE falls at the sense amplifier about 2.5 ns after the pin's
+       edge with every interval kept and no current spent. The output path
+       was not changed.
+     - mc (access_time_margin) in CI run R7

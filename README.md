@@ -11,6 +11,7 @@ One output bit's slice (four equalizers, the column mux, the write driver, the s
                           |
                   +---------------+   EQ WLEN SE SAEN OLE WEN RA CA D
                   |   kersa_seq   |------------------------------+
+                  |               |---> CYC                      |
                   | (SystemVerilog)|   (each through sg13g2_buf_2) |
                   +---------------+                              |
                                                                  v
@@ -38,19 +39,22 @@ One output bit's slice (four equalizers, the column mux, the write driver, the s
 | A[5:0] | in | word address, A[5:2] row and A[1:0] column |
 | DIN[3:0] | in | write data |
 | DOUT[3:0] | out | read data, held from the read until the next read; undefined after power-up or reset until the first complete read |
+| CYC | out | access marker, high for the phase that spans each access edge: the CLK4 rising edge at which CYC is high opens P0 |
 | VREF | in | half-VDD bench reference, through its own source impedance |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
 ## Cycle
 
-The sequencer splits every 10 ns access into four 2.5 ns phases. Its windows leave it at most 0.5 ns after the CLK4 edge at its registers (the flow holds this at the slow corner), and reach the macro through the kit's sg13g2_buf_2. The command registers load once a cycle, at the edge that opens P3, from CLK4 through the kit's clock gate sg13g2_lgcp_1, so every register is timed from CLK4.
+The sequencer splits every 10 ns access into four 2.5 ns phases at CLK4's rising edges. Its two-bit Gray phase count moves on the falling edge half a phase earlier, and the windows are decoded from the count and the command, so they reach the macro close to the rising edges that open their phases. Every clock-referenced figure counts from the CLK4 pin: the flow holds the routed windows to 0.85 ns after the falling edge at the pin at its slow corner, and the benches put the co-simulated windows out at that delay. The command registers load once a cycle, at the rising edge that opens P3, from CLK4 through the kit's clock gate sg13g2_lgcp_1, so every register is timed from CLK4 and only the count and the gate run at 400 MHz.
 
 | Phase | Read | Write |
 |---|---|---|
 | P3 of the previous access | EQ on, SA latch reset, inputs registered | same |
 | P0 | WL on, SE samples DL/DLB | WL on, WEN on |
-| P1 | SE falls at 2.5 ns, LE fires the latch, OLE opens the output latch | WL on, WEN on |
+| P1 | SE has fallen near 2.5 ns, LE fires the latch, OLE opens the output latch | WL on, WEN on |
 | P2 | latch holds, DOUT held | idle |
+
+The macro holds its decoded row while WLEN is high, and its column select and write data while WEN is high, in latches that open a gate stage after their window falls. A reset clears the sequencer's windows and its address and data registers in one step, and the held lines keep the change away from an open word line or write driver.
 
 LE comes from a NOR of the SE line itself, so it rises only after both sample switches are open. OLE follows LE through gates, and the output inverters of kersa_dout conduct only while LE is high, so SA nodes resting near mid-rail in standby draw no current. Between reads, with LE low and OLE closed, weak pull-downs clear both inverter outputs, so the last read's data cannot kick the sense nodes when the next read fires.
 

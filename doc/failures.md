@@ -130,3 +130,7 @@ RST_N's release was constrained 1.875 ns after CLK4's rising edge. Once the phas
 The design review saw RST_N low 0.6 ns into P1 of a write raise the unaddressed WL0 to 0.81 to 1.21 V (tt, fs and ff, 105 C) and pull DL to 0.15 V under the open word line. The sequencer clears WLEN, WEN, RA, CA and D asynchronously in the same step, and it must: CLK4 may be stopped during reset, and RA, CA and D may not be unknown after it. The macro, however, let a change of RA, CA or D through to its decoder, column mux and write driver whenever it came, so the order at the word line rested on a race between the windows' paths and the address's paths. On the current tree the race happens to go the right way: `signoff sim signoff/kersa.toml reset_write` without the latches read an unaddressed word line of at most 0.017 VDD (tt, ff, fs), because WLEN reaches the row gates in two stages and the address in four. With the windows' fall put 0.3 ns behind the address at the sequencer's bridges (our own copy of the deck, tt, `/work/runs/c/dbg_before_skew`, not kept), WL0 rose to the full supply and an unaddressed cell's node moved 0.13 VDD.
 
 The macro now holds its decoded row while WLEN is high and its column address and data while WEN is high, in transparent latches (kersa_hold) that close while the window is open: four on RA in kersa_rowdec, two on CA in kersa_ctrl, and four on D in kersa_dhold between the D pins and the slices. Each latch clock is taken from the window line itself, so the window's fall turns the word line or the write driver off before the latch opens, by construction: two stages from WLEN to the word line against at least four from WLEN through the latch to a row gate, and none from WEN to the write driver's stack against four to its data input. The same skewed copy then read 0.0025 VDD on the unaddressed word lines. reset_write now cuts a write of word 63 with RST_N 0.6 ns after and 0.1 ns before an edge in P0 and P1 in one run; it read at most 0.0032 VDD on the unaddressed word lines and 0.048 VDD of cell disturbance at tt, ff and fs, the latter the written row's ordinary half-select bump, which is still settling when RST_N falls, and every cut write left its cell at a rail. Nominal mc at ss, 105 C moved by a few picoseconds (write margin 1.4726 to 1.4662 ns at 1.08 V, access 4.2095 to 4.2080 ns). The current is the cost: `signoff sim signoff/kersa.toml power --corner tt` read 397.3 uA in all, the macro 216.0 uA and the sequencer 126.4 uA, against 392.1, 209.4 and 127.7 uA for the same deck without the latches (our own copy, `/work/runs/c/powerb_tt`), which leaves 2.7 uA under the 400 uA row. A block deck at tt with all six address bits and four data bits toggling on every write drew 11 uA more, 3.7 uA of it in the three latch clocks. Sharing one WEN clock pair between the column and data latches, and a clocked keeper in place of the ratioed one, are the levers left.
+
+## Model fault short of its row once the access moved
+
+With the windows launched half a phase earlier, the model's access at ss fell to 3.96 ns from the pin, and the planted fault nor_stack_width, the NOR drivers' pull-up stack at 4 um, moved it by only 0.39 ns, under the model's own 4.5 ns row (4.35 ns). At 2 um and 1 um the stack left LE too slow for the model bench's block runs, which then failed to measure instead of missing the row. The fault now draws the stack at 3 um, the word-line driver's pmos width, and the model's access at ss reads 4.646 ns (`signoff sim signoff/kersa.toml model --corner ss` on a patched copy of the tree), 0.146 ns past the row.
