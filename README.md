@@ -179,17 +179,18 @@ Both commands first run `scripts/packages.sh`, which installs the Debian package
 
 `make sim` runs the march at tt, four ngspice runs of 672.5 ns side by side on the whole macro's transistors. It says so when it starts and prints each run's simulated time every 30 s, so a slow run can be told from a stuck one. It took 12.9 minutes and 48 core minutes on this machine's 8 cores, on the working tree before commit eab369c, with other work beside it. DOUT is plotted with gnuplot into `build/sim/march_dout.png`.
 
-`make` builds the xschem netlists with the kit's xschemrc, the array netlist (typed out by `scripts/gen_array.tcl`, committed beside it), the Icarus image of the sequencer for ngspice's d_cosim (with the kit's Verilog cell models, for its clock gate), its Yosys netlist on sg13g2_stdcell with a SPICE wrapper, the routed sequencer (`make routed`, one run of the stock flow into `build/routed/`, converted by the same script with each net's wire capacitance from the flow's SPEF and the clock tree on a supply of its own, for the power and standby benches), and the drawn slice (`make layout`, Magic with the kit's magicrc, into `build/layout/`). The tools needed are ngspice with XSPICE and OSDI, xschem, Icarus Verilog, Yosys, Magic, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, tclsh with tcltest, gnuplot (Debian's gnuplot-nox, which `.ci/run` installs), and `signoff`; sign-off runs the kit's KLayout DRC deck and netgen itself.
+`make` builds the xschem netlists with the kit's xschemrc, the array netlist (typed out by `scripts/gen_array.tcl`, committed beside it), the Icarus image of the sequencer for ngspice's d_cosim (with the kit's Verilog cell models, for its clock gate), its Yosys netlist on sg13g2_stdcell with a SPICE wrapper, the routed sequencer (`make routed`, one run of the stock flow into `build/routed/`, converted by the same script with each net's wire capacitance from the flow's SPEF and the clock tree on a supply of its own, for the power and standby benches), and the drawn slice (`make layout`, Magic with the kit's magicrc, into `build/layout/`). The tools needed are ngspice with XSPICE and OSDI, xschem, Icarus Verilog, Yosys, Magic, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, tclsh with tcltest, gnuplot (Debian's gnuplot-nox, which the package step installs), and `signoff`; sign-off runs the kit's KLayout DRC deck and netgen itself.
 
-Three benches of `signoff/kersa.toml` are not circuits. The model bench (`benches/model.tcl`) simulates each block alone at the corner, writes the timed model's parameters, reads in Icarus with the model and on the transistors, and prints both access times. The logic bench (`benches/logic.tcl`) runs the self-checking bench and the reset test in Icarus. The flow bench (`flow/kersa_seq.tcl`) takes the sequencer through the stock OpenROAD flow and times it at the slow and fast corners; `make flow` runs it alone, in about 90 s.
+Three benches of `signoff/kersa.toml` are not circuits. The model bench (`benches/model.tcl`) simulates each block alone at the corner, writes the timed model's parameters, reads in Icarus with the model and on the transistors, and prints both access times and DOUT's delay from the CLK4 pin. The logic bench (`benches/logic.tcl`) runs the self-checking bench and the reset test in Icarus. The flow bench (`flow/kersa_seq.tcl`) takes the sequencer through the stock OpenROAD flow, times it at the slow and fast corners, and prints the windows' delay from the CLK4 pin and the pin timing of the datasheet; `make flow` runs it alone, in about 90 s.
 
 Some runs are kept out of CI, each for a figure that CI does not hold or for the datasheet:
 
 ```
 make crossings       # each block's shortest bench once, nominal, at the crossings of the ranges; see doc/crossings.md
 make power-split     # the power bench with every block on its own supply source, at tt
+make seq-path        # the routed sequencer's window delay on transistors at ss, 1.0 V and both ends of 1.08 V
 make curves          # access time against supply and temperature at tt and ss, doc/access_curves.png
-make plots RUN=build/signoff/kersa RUN_NAME="CI run R6"   # the datasheet's plots from a whole sign-off run
+make plots RUN=build/signoff/kersa RUN_NAME="CI run R7"   # the datasheet's plots from a whole sign-off run
 make schematic-png   # the datasheet's schematics from xschem's SVG export (needs Debian's librsvg2-bin)
 make layout          # the drawn slice alone
 ```
@@ -201,17 +202,18 @@ make layout          # the drawn slice alone
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf cells: cell, equalizer, column mux, write driver, SA, output stage, decoder gates and drivers |
-| `spice/` | rowdec, ctrl, slice, macro, the generated array, and the sequencer harness for d_cosim |
+| `spice/` | rowdec, ctrl, slice, macro, the hold latch and the data hold, the generated array, and the sequencer harness for d_cosim |
 | `rtl/` | phase sequencer |
 | `model/` | timed real-number model of the macro |
 | `benches/` | ngspice decks, their access lists (`*.ops`), the march and model command benches, and the Icarus benches of the logic |
 | `flow/` | the sequencer's OpenROAD flow script, its configuration and SDC |
+| `synth/` | the sequencer's Yosys script and the netlist-to-SPICE converter, which adds the flow's wire loads |
 | `plots/` | gnuplot scripts of the datasheet's plots and of `make sim` |
-| `scripts/` | stimulus writer, array generator, the command benches' shared set-up, the Tcl measurements, and the layout PNG writer (klayout module) |
+| `scripts/` | package step, stimulus writer, input linker of the co-simulating decks, array generator, the command benches' shared set-up, the Tcl measurements, and the layout PNG writer (klayout module) |
 | `layout/` | Magic Tcl script of the drawn output-bit slice |
 | `signoff/` | sign-off configurations of the macro and the slice, the locked rows, and the pending list |
 | `crossings/` | configurations that add the passive crossings for `make crossings` |
-| `analysis/` | configuration of the power split bench, outside CI |
-| `mk/` | parts of the Makefile: netlists, stimulus, d_cosim, synthesis, layout, crossings, analysis, flow, plots, schematic pictures |
+| `analysis/` | configuration of the power split and sequencer path benches, outside CI |
+| `mk/` | parts of the Makefile: netlists, stimulus, d_cosim, synthesis, routed sequencer, layout, crossings, analysis, flow, plots, schematic pictures |
 | `tests/` | tcltest tests, their inputs, and the planted faults (two circuit faults, a layout fault and a logic fault) |
 | `doc/` | datasheet, design review findings, design failures, CPU benchmark, crossings, plots, schematics and the layout PNG |

@@ -15,10 +15,11 @@ Every figure below names the run that made it and says where it comes from: the 
 | A[5:0] | in | word address: A[5:2] selects the row, A[1:0] the column of each bit's four |
 | DIN[3:0] | in | write data |
 | DOUT[3:0] | out | read data, held from one read to the next |
+| CYC | out | access marker: high for the phase that spans each access edge, so the CLK4 rising edge at which CYC is high opens P0 |
 | VREF | in | half-VDD reference; the benches feed it through 5 kOhm |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
-Inside, the sequencer (kersa_seq) drives the array periphery with these windows, each through a kit buffer:
+Inside, the sequencer (kersa_seq) drives the array periphery with these windows, each through a kit buffer. Each window is decoded from a Gray phase count that moves on CLK4's falling edge, so it reaches the macro close to the rising edge that opens its phase:
 
 | Signal | Active | Job |
 |---|---|---|
@@ -28,8 +29,8 @@ Inside, the sequencer (kersa_seq) drives the array periphery with these windows,
 | SAEN | P1 and P2 of a read | lets LE fire once SE has fallen |
 | OLE | P1 of a read | opens the output latch, after LE |
 | WEN | P0 and P1 of a write | write driver |
-| CYC | P0 | marks the access edge |
-| RA[3:0], CA[1:0], D[3:0] | from P3 of the cycle before | registered row, column and data |
+| CYC | P0 | marks the access edge, also a pin |
+| RA[3:0], CA[1:0], D[3:0] | from P3 of the cycle before | registered row, column and data; the macro holds the row while WLEN is high and the column and data while WEN is high |
 
 ## Operation
 
@@ -63,7 +64,37 @@ DOUT is valid where it crosses 20% of VDD for a 0 and 80% for a 1, the slower of
 
 A write holds the word line and the write driver through P0 and P1. The cell flips 1.28 ns after the access edge at tt (model) and 1.63 to 1.73 ns after it on average at ss (mc bench, 100 samples at each temperature), inside the 2.5 ns that the write margin row counts to.
 
-The windows leave the sequencer at most 0.5 ns after the clock at its registers, at the slow corner with a 5% derate (the flow, run R6). The macro's access is counted from that clock, so CLK4 must reach the sequencer through a tree balanced with the flip-flops that capture DOUT. From the CLK4 pin of the routed sequencer, the tree adds 0.28 to 0.29 ns to the window registers at slow and 0.13 ns at fast, so from the pin the windows come 0.60 to 0.65 ns after the edge at slow. RA, CA and D settle 1.2 ns after the P3 edge at most, a full phase before they are used.
+Every time here counts from the CLK4 pin. The routed sequencer puts its windows out 0.763 ns after CLK4's falling edge at most, at the flow's slow corner with the 5% derate, and the flow holds them to 0.85 ns, the delay at which the benches' co-simulated sequencer puts them out at every corner (at 1.0 V, 0.90 ns from a transistor run of the routed netlist). RA, CA and D settle 1.2 ns after the rising edge that opens P3 at most, at the flow's slow corner, and the word line opens about 2.5 ns after that edge.
+
+## Pin timing
+
+From the routed sequencer at the flow's slow corner (1.08 V, 125 C) and fast corner (1.32 V, -40 C), each with the 5% derate, as the flow bench prints them (CI run R7). Setup and recovery count before the clock edge, hold and removal after it; a negative figure moves the window to the other side of the edge.
+
+| Pin | Figure | Slow (ns) | Fast (ns) |
+|---|---|---|---|
+| A[5:0] | setup, hold to the rising edge that opens P3 | -0.108, 0.313 | -0.052, 0.133 |
+| DIN[3:0] | setup, hold | -0.109, 0.312 | -0.053, 0.132 |
+| WE | setup, hold | -0.115, 0.313 | -0.055, 0.133 |
+| CE | setup, hold | -0.110, 0.308 | -0.053, 0.131 |
+| RST_N | recovery, removal to a falling edge (phase count) | 0.646, -0.559 | 0.273, -0.235 |
+| RST_N | recovery, removal to a rising edge (command registers) | 0.287, -0.026 | 0.122, 0.000 |
+| CLK4 | least low time | 0.765 | 0.326 |
+| DOUT[3:0] | delay from the access edge, see the read table | | |
+
+The command registers take their clock from CLK4 through the kit's clock gate and a small tree behind it, about 0.4 ns later than the pin at slow. The inputs may therefore arrive up to 0.1 ns after the edge, but must be held 0.31 ns after it at slow, about 0.3 ns longer than a register on the pin's own clock would need. The benches change the command 1.25 ns after the rising edge in the middle of P1 and release RST_N 0.625 ns after a falling edge. CLK4's least low time covers the path from the phase count, moved by the falling edge, to the clock gate's enable before the next rising edge. The least high time is set by the kit cells' minimum pulse widths, which the flow bench does not print; at 400 MHz with an even duty cycle both halves are 1.25 ns.
+
+| Input | Load at slow (fF) | Load at fast (fF) |
+|---|---|---|
+| CLK4 | 17.2 | 18.6 |
+| A[5:0] | 5.4 | 5.7 |
+| DIN[3:0] | 5.6 | 6.0 |
+| WE | 6.3 | 6.6 |
+| CE | 5.6 | 5.9 |
+| RST_N | 5.7 | 6.0 |
+
+Each load is the pin capacitance of the input's first cell and its routed wire, the larger of each bus's bits. CLK4 drives the two phase count inverters and the clock gate directly, with no tree.
+
+CLK4 may stop, high or low, once a command with CE low has been registered at the rising edge that opens P3: from then on EQ is on, every other window is off and DOUT holds, whatever the phase count. It may restart at any time. The count goes on from where it stopped, the next command is registered when the count next reaches P3, and CYC shows the access edge that follows.
 
 ## Reset and power-up
 
