@@ -6,10 +6,9 @@
 .include $ROOT/spice/kersa_rowdec.sp
 .include $ROOT/spice/kersa_dhold.sp
 
-* A relative tolerance of 1e-3 halves the timepoints of the header's 1e-4,
-* which a functional bench does not need, and 200 ps steps suit a level. KLU
-* takes the factor time of Sparse 1.3 off, a fifth of the run at ss (see the
-* benchmark notes).
+* A functional bench needs neither the header's 1e-4 relative tolerance nor
+* steps finer than 200 ps to judge a level, and KLU factors faster than
+* Sparse 1.3; doc/benchmark.md compares each setting.
 .options trtol=1 reltol=1e-3 klu
 
 * supplies and reference

@@ -3,9 +3,9 @@
 * vdd comes from the sign-off header of each corner
 .csparam vdd={vdd}
 
-* A relative tolerance of 1e-3 halves the timepoints of the header's 1e-4 and
-* moved split, access time and offset by under 0.2% at tt, as the benchmark
-* notes record. The KLU solver takes about a tenth off the run.
+* The relative tolerance is looser than the header's 1e-4 and the solver is
+* KLU, both to halve the run; doc/benchmark.md compares each with the header's
+* setting on this deck's figures.
 .option reltol=1e-3 klu
 
 .include $ROOT/spice/kersa_harness.sp

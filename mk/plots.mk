@@ -1,6 +1,6 @@
 # Datasheet plots from a whole sign-off run, and access time against supply
 
-# make plots RUN=build/signoff/kersa RUN_NAME="CI run R5"
+# make plots RUN=build/signoff/kersa RUN_NAME="CI run R7"
 RUN ?= $(BUILD)/signoff/kersa
 RUN_NAME ?=
 PLOTS_DIR ?= doc
@@ -20,7 +20,7 @@ slice_source = $$(flags=$$(cat $(1) 2>/dev/null | sed -n 's/^slice_extracted = *
 
 # the caller names the run, as it stands nowhere in the run folder
 define plots_named
-@test -n "$(RUN_NAME)" || { echo 'plots: name the run, as in RUN_NAME="CI run R5"' >&2; exit 1; }
+@test -n "$(RUN_NAME)" || { echo 'plots: name the run, as in RUN_NAME="CI run R7"' >&2; exit 1; }
 @test -s $(RUN_SPEC)/values.csv || { echo "plots: $(RUN_SPEC)/values.csv is missing" >&2; exit 1; }
 @mkdir -p $(PLOTS_DIR) $(PLOTS_DATA)
 endef

@@ -7,7 +7,7 @@
 // the latch enable, the regeneration and the output stage. A write lands when
 // the cell flips inside its word-line window. Every delay and charge comes
 // from block runs at one corner. The defaults are the model bench's figures
-// at tt, to four digits.
+// at tt in CI run R7, to four digits.
 module kersa_macro #(
   // sequencer output, CLK4 falling edge to bridge at half swing
   parameter real T_SEQUENCER_NS = 0.85,
@@ -15,8 +15,8 @@ module kersa_macro #(
   parameter real T_SE_FALL_NS = 0.2513,
   parameter real T_LE_NS = 0.2692,
   parameter real T_OLE_NS = 0.3358,
-  parameter real T_WL_RISE_NS = 0.6417,
-  parameter real T_WL_FALL_NS = 0.8012,
+  parameter real T_WL_RISE_NS = 0.6457,
+  parameter real T_WL_FALL_NS = 0.8048,
   // column: cell current on both bitlines, capacitance at the sense input
   parameter real I_CELL_LOW_A = 53.89e-6,
   parameter real I_CELL_HIGH_A = 3.449e-6,
@@ -33,11 +33,11 @@ module kersa_macro #(
   parameter real T_OUT_RISE_NS = 0.1211,
   parameter real T_OUT_FALL_NS = 0.2651,
   // write: word line at half swing to the cell's flip
-  parameter real T_FLIP_NS = 0.1339,
+  parameter real T_FLIP_NS = 0.1340,
   // supply charge of a read, a write and an idle cycle
-  parameter real Q_READ_C = 3.669e-12,
-  parameter real Q_WRITE_C = 3.075e-12,
-  parameter real Q_IDLE_C = 36.62e-15,
+  parameter real Q_READ_C = 3.719e-12,
+  parameter real Q_WRITE_C = 3.124e-12,
+  parameter real Q_IDLE_C = 19.09e-15,
   // operating range
   parameter real VDD_MIN_V = 1.08,
   parameter real VDD_MAX_V = 1.32,

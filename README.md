@@ -62,77 +62,75 @@ The word line rises only once EQ has fallen. kersa_ctrl drives WLEN as a NOR of 
 
 ## Results
 
-Figures from run R6, named under the table, one run each unless the row names samples. Where a row holds at several corners, temperatures or samples, the figure is the worst and the brackets give the range. The netlist column says what was simulated: "extracted slice" means the bench simulated the Magic extraction of the drawn slice (every such bench printed slice_extracted, 1), with the rest of the macro from its schematic; sign-off's own status words say "on the schematic" for these as well, because the other cells have no layout.
+Figures from CI run R7, described under the table, one run each unless the row names samples. Every clock-referenced figure counts from the CLK4 pin, and the supply current includes the routed sequencer with its clock tree. Where a row holds at several corners, temperatures or samples, the figure is the worst and the brackets give the range. The netlist column says what was simulated: "extracted slice" means the bench simulated the Magic extraction of the drawn slice (every such bench printed slice_extracted, 1), with the rest of the macro from its schematic; sign-off's own status words say "on the schematic" for these as well, because the other cells have no layout.
 
-| Row | Limit | Figure | Conditions | Netlist | Run | Status |
-|---|---|---|---|---|---|---|
-| read_margin | max 0.2222 sigma/mean | 0.024976 sigma/mean (0.014197 to 0.024976) | ss temp=105, sigma/mean of 100 samples | extracted slice | R6 | met |
-| read_margin_mean | min 0 mV | 430.64 mV (430.64 to 456.26) | ss temp=105, mean of 100 samples | extracted slice | R6 | met |
-| access_time | max 5 ns | 4.9615 ns (4.8094 to 4.9615) | ss temp=105 sample 27 | extracted slice | R6 | met |
-| write_margin | max 0.2222 sigma/mean | 0.025369 sigma/mean (0.017065 to 0.025369) | ss temp=105, sigma/mean of 100 samples | extracted slice | R6 | met |
-| write_margin_mean | min 0 ns | 0.76684 ns (0.76684 to 0.8696) | ss temp=105, mean of 100 samples | extracted slice | R6 | met |
-| read_noise_margin | max 0.2222 sigma/mean | 0.1344 sigma/mean (0.054039 to 0.1344) | fs, the worst of five corners, 100 samples each | schematic (the cell alone) | R6 | met |
-| read_noise_margin_mean | min 0 mV | 106.15 mV (106.15 to 204.8) | fs, the least of five corners, 100 samples each | schematic (the cell alone) | R6 | met |
-| equalized_level | min 0.35, max 0.65 VDD | 0.38905 VDD (0.38905 to 0.40384) | fs, the farthest from half of five corners, the equalizes after reads 1 to 100 | extracted slice | R6 | met |
-| march_typical | min 512, max 512 bits | 512 bits | tt | extracted slice | R6 | met |
-| march | min 512, max 512 bits | 512 bits at each corner | tt, ss, ff, sf, fs | extracted slice | R6 | met |
-| supply_current | max 400 uA | 397.40 uA (macro 218.34, sequencer and buffers 179.06) | tt | extracted slice | R6 | met |
-| standby_current | max 1 uA | 3.6467 uA | ff | extracted slice | R6 | missed (stretch) |
-| low_supply_read | min 1 pass | 0 passes | ss temp=27 vdd=1.0 | extracted slice | R6 | missed (stretch) |
-| model_access | max 10 % | 0.252 % (0.044 to 0.252) | ss, the worst of five corners, nominal | model against transistors, extracted slice | R6 | met |
-| logic_bench | max 0 count | 0 failures in 1,725 reads and 4,259 cycles | tt | RTL and model in Icarus | R6 | met |
-| logic_reset | max 0 count | 0 unknown outputs in 12 resets | tt | RTL and model in Icarus | R6 | met |
-| flow_routing | max 0 count | 0 | the flow's slow and fast corners | routed sequencer | R6 | met |
-| flow_slack_slow | min 0 ns | 0.133 ns | slow, 1.08 V, 125 C, 5% derate | routed sequencer | R6 | met |
-| flow_slack_fast | min 0 ns | 0.117 ns | fast, 1.32 V, -40 C, 5% derate | routed sequencer | R6 | met |
-| read_margin_one | max 0.2222 sigma/mean | 0.024799 sigma/mean (0.016718 to 0.024799) | ss temp=105, sigma/mean of 100 samples | extracted slice | R6 | met |
-| read_margin_one_mean | min 0 mV | 426.57 mV (426.57 to 447.82) | ss temp=105, mean of 100 samples | extracted slice | R6 | met |
-| equalize_residual | max 10 mV | 6.1395 mV (1.4595 to 6.1395) | ss temp=-40 sample 67 | extracted slice | R6 | met |
-| eq_wl_gap | min 0 ns | 0.17052 ns (0.17052 to 0.3471) | ff, the least of five corners, over 101 reads | extracted slice | R6 | met |
-| eq_wl_gap_access | min 0 ns | 0.31092 ns (0.31092 to 0.34918) | ss temp=-40 sample 68, over two reads and a write | extracted slice | R6 | met |
-| model_se_to_dout | max 10 % | 1.501 % (0.359 to 1.501) | ss, the worst of five corners | model against transistors, extracted slice | R6 | met |
-| model_access_limit | max 5 ns | 4.8597 ns (3.902 to 4.8597) | ss, the worst of five corners | model | R6 | met |
-| slice_extracted_mc, _drift, _march, _power, _standby, _model | min 1 flag | 1 in every run | every run of each bench | extracted slice | R6 | met |
-| slice: equalize_residual | max 10 mV | 3.1173 mV (2.3673 to 3.1173) | ss, the worst of tt, ss and ff; slice bench, rail-to-rail writes through the write driver | extracted slice alone | R6 | met |
-| slice: write_swing | min 0.9 VDD | 0.99978 VDD (0.99978 to 0.99997) | ff, the least of tt, ss and ff; the written column at the end of each write | extracted slice alone | R6 | met |
+| Row | Limit | Figure | Conditions | Netlist | Status |
+|---|---|---|---|---|---|
+| read_margin | max 0.2222 sigma/mean | 0.028766 (0.016291 to 0.028766) | ss temp=105, 100 samples at each of -40 and 105 C | extracted slice | met |
+| read_margin_mean | min 0 mV | 429.31 mV (429.31 to 456.23) | ss temp=105, mean of 100 samples | extracted slice | met |
+| access_time | max 5 ns | 4.079 ns (3.9097 to 4.079) | ss temp=105 sample 28, from the CLK4 pin | extracted slice | met |
+| access_time_margin | max 4.5 ns | 4.079 ns | same | extracted slice | met |
+| write_margin | max 0.2222 sigma/mean | 0.012468 (0.0090741 to 0.012468) | ss temp=105, 100 samples at each temperature | extracted slice | met |
+| write_margin_mean | min 0 ns | 1.6633 ns (1.6633 to 1.7657) | ss temp=105, mean of 100 samples | extracted slice | met |
+| read_noise_margin | max 0.2222 sigma/mean | 0.1344 (0.054039 to 0.1344) | fs, the worst of five corners, 100 samples each | schematic (the cell alone) | met |
+| read_noise_margin_mean | min 0 mV | 106.15 mV (106.15 to 204.8) | fs, the least of five corners | schematic (the cell alone) | met |
+| equalized_level | min 0.35, max 0.65 VDD | 0.38926 VDD (0.38926 to 0.4038) | fs, the farthest from half of five corners, after reads 1 to 100 | extracted slice | met |
+| march_typical, march | 512 bits | 512 bits at each corner | tt, ss, ff, sf, fs | extracted slice | met |
+| supply_current | max 400 uA | 343.49 uA | tt; macro 214.63, sequencer cells and output buffers 109.45, clock tree 19.41, VREF 5.16 beside them | extracted slice, routed sequencer | met |
+| supply_current_margin | max 360 uA | 343.49 uA | same | extracted slice, routed sequencer | met |
+| standby_current (stretch) | max 1 uA | 3.7055 uA | ff, CE low and CLK4 stopped | extracted slice, routed sequencer | missed (stretch) |
+| low_supply_read (stretch) | min 1 pass | 1 pass | ss temp=27 vdd=1.0, the sequencer's 1.0 V delay | extracted slice | met |
+| model_access | max 10 % | 0.34 % (0.052 to 0.34) | ss, the worst of five corners | model against transistors, extracted slice | met |
+| model_se_to_dout | max 10 % | 1.476 % (0.407 to 1.476) | ss, the worst of five corners | model against transistors, extracted slice | met |
+| model_access_limit, model_access_margin | max 5.0 and 4.5 ns | 3.9597 ns (2.302 to 3.9597) | ss, the worst of five corners | model | met |
+| logic_bench | max 0 count | 0 failures in 1,725 reads and 4,259 cycles | tt | RTL and model in Icarus | met |
+| logic_reset | max 0 count | 0 unknown outputs in 12 resets | tt | RTL and model in Icarus | met |
+| flow_routing | max 0 count | 0 | the flow's slow and fast corners | routed sequencer | met |
+| flow_slack_slow, flow_slack_fast | min 0 ns | 0.087 and 0.173 ns | slow (1.08 V, 125 C) and fast (1.32 V, -40 C), 5% derate | routed sequencer | met |
+| flow_window_delay | max 0.85 ns | 0.763 ns | slow, CLK4 pin to the slowest window | routed sequencer | met |
+| flow_window_early_fast | min 0.15 ns | 0.192 ns | fast, CLK4 pin to the earliest window | routed sequencer | met |
+| read_margin_one | max 0.2222 sigma/mean | 0.028824 (0.01607 to 0.028824) | ss temp=105, 100 samples at each temperature | extracted slice | met |
+| read_margin_one_mean | min 0 mV | 428.43 mV (428.43 to 447.82) | ss temp=105 | extracted slice | met |
+| equalize_residual | max 10 mV | 7.196 mV (1.8879 to 7.196) | ss temp=-40 sample 85 | extracted slice | met |
+| eq_wl_gap | min 0 ns | 0.17313 ns (0.17313 to 0.3531) | ff, the least of five corners, over 101 reads | extracted slice | met |
+| eq_wl_gap_access | min 0 ns | 0.3144 ns (0.3144 to 0.35384) | ss temp=-40 sample 28 | extracted slice | met |
+| reset_wl_max | max 0.1 VDD | 0.0033682 VDD (0.0028926 to 0.0033682) | sf, the worst of five corners, four cut writes each | routed sequencer, schematic macro blocks, extracted slice | met |
+| reset_cell_disturb | max 0.1 VDD | 0.046606 VDD (0.031569 to 0.046606) | ff | same | met |
+| written_cell_rail | min 1 flag | 1 at every corner | all five corners | same | met |
+| slice_extracted_mc, _drift, _march, _power, _standby, _model | min 1 flag | 1 in every run | every run of each bench | extracted slice | met |
+| slice: equalize_residual, write_swing | max 10 mV, min 0.9 VDD | 3.1173 mV, 0.99978 VDD | the slice bench at tt, ss and ff | extracted slice alone | met |
 
-The drift bench prints the equalized level before the first read and after the 100th beside the row's figure. In R6, as in R4 and R5, they were 0.469 and 0.391 VDD at tt, 0.484 and 0.390 at ss, 0.465 and 0.404 at ff, 0.488 and 0.393 at sf, and 0.456 and 0.389 at fs. The levels fall read by read from near half VDD and settle after some tens of reads. The six crossings of `doc/crossings.md` (`make crossings`, extracted slice, nominal) met every row that a nominal run can be held to.
+R7 is `bash .ci/run` with an empty HOME on a clean clone of commit 7b5a23f ("Datasheet pin timing and CYC; ..."), in the folder `/tmp/Kersa.R7`, whose name has capitals, on 2026-12-26 on this machine. It ran `make test`: 167 tcltest tests passed; `signoff run signoff/slice.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, the slice's rows, and the planted layout fault latch_sn_via caught); and `signoff run signoff/kersa.toml` made every figure above, 38 of 38 rows, and ended in SIGNOFF PASS with its three planted faults caught: cell_min_pullup by read_noise_margin, nor_stack_width by model_access_margin and seq_standby_eq by logic_bench. The one stretch row still missed gates nothing. `make test` took 85 minutes and 601 core minutes (`doc/benchmark.md`). The commits after it change the README, `doc/`, the plots made from R7, the pending list, comments in two decks, and the model's default parameters, which only the Icarus benches use; the logic bench and the reset test gave the same counts with the new defaults.
 
-R6: `bash .ci/run` with an empty HOME on a clean clone of commit 9905f7e ("Model bench takes the control lines' loads from the mc deck instead of a typed copy; ..."), 2026-12-25, on this machine. It ran `make test`: 142 tcltest tests passed; `signoff run signoff/slice.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, the slice's two rows, and the planted layout fault latch_sn_via caught); and `signoff run signoff/kersa.toml` made every figure above in 59 minutes and ended in SIGNOFF PASS, with its three planted faults caught: cell_min_pullup by read_noise_margin, nor_stack_width by model_access_limit and seq_standby_eq by logic_bench. The two stretch rows are missed and gate nothing. A sigma/mean of 0.025 is a mean of 40 sigma. `doc/datasheet.md` gives the model's figures at each corner and the plots of this run. Run R5, the same command on commit 1e643d9, made every figure of R6 to the digits shown except the model bench's, which moved by under 1 ps when its control lines' loads were taken from the mc deck instead of a typed copy (0.24% and 1.415% in R5).
+The drift bench prints the equalized level before the first read and after the 100th beside the row's figure: 0.470 and 0.391 VDD at tt, 0.485 and 0.390 at ss, 0.467 and 0.405 at ff, 0.489 and 0.393 at sf, and 0.457 and 0.389 at fs.
 
-Every figure of R4 (commit bf8f5b2) that R6 also made is the same to the digits shown, except supply_current, 401.02 uA in R4, and standby_current, 3.6453 uA: between them the sequencer's command registers moved from a register's output as their clock to the kit's clock gate on CLK4, which took 3.6 uA off the sequencer.
-
-Runs R2 (commit 5ab70d8) and R3 (commit 1c84949), the same command before the control lines carried the bus that joins the four slices (`doc/failures.md`), read 384.46 uA of supply current and 4.8756 ns of access, and met supply_current; every other figure of theirs is within 0.09 ns, 2 mV or 0.002 VDD of R4's.
-
-R1, the run of the first landing (commit "Cell access device 0.20 um long, so writes win at ff", schematic throughout, 74 minutes), read 0.0189 sigma/mean for read_margin, 4.6887 ns for access_time, 0.83 ns for the write margin's mean, 323.7 uA of supply current and 1 pass at 1.0 V. Against it, the EQ-to-word-line interlock, the faster EQ drivers, the extraction and the bus estimate moved the access 0.27 ns later and took 0.06 ns of write margin; the supply current rose by 77 uA; and the read at 1.0 V now misses its 5.0 ns DOUT sample (`doc/failures.md`).
-
-The DOUT plot of the march at typical (run R6, rows 0 to 3, extracted slice, `make plots`):
+The DOUT plot of the march at typical (run R7, rows 0 to 3, extracted slice, `make plots`):
 
 ![DOUT of the march at tt](doc/march_dout_tt.png)
 
 ## Against the plan's budgets
 
-The plan's read budget at ss, 1.08 V, over the 100 samples of each temperature of run R6 (extracted slice, the same figures as R4), and its other budgets, from R6 as well except where a row names another run. The split of the macro's current comes from the power split bench (`make power-split`, tt, extracted slice, on the tree of commit e13b6b8), which puts every block on a source of its own; its sum, 401.02 uA, agreed with the power bench on that tree, before the sequencer's command registers moved to the clock gate.
+The plan's read budget at ss, 1.08 V, over the 100 samples of each temperature of run R7 (extracted slice), and its other budgets, from R7 as well.
 
 | Term | Budget | Figure | Status |
 |---|---|---|---|
-| Bitline split at SE fall, at the SA input | mean >= 300 mV, sigma <= 20 mV | read of 0: 456.6 mV mean, 6.1 mV sigma at -40 C; 432.4 mV, 7.8 mV at 105 C | met |
-| Sense offset, with switch injection | sigma <= 10 mV, mean within 2 mV | -0.3 mV mean, 3.2 mV sigma at -40 C; -1.8 mV, 7.5 mV at 105 C, searched to 3 mV | met |
-| Equalize residual after an opposite write | <= 10 mV | 6.1 mV at worst in mc; 3.1 mV in the slice bench | met |
-| Margin, mean over sigma | >= 12 | read of 0: 70.8 at -40 C, 40.2 at 105 C; read of 1: 60.1 and 40.5 | met |
+| Bitline split at SE fall, at the SA input | mean >= 300 mV, sigma <= 20 mV | read of 0: 456.8 mV mean, 5.8 mV sigma at -40 C; 433.0 mV, 7.3 mV at 105 C | met |
+| Sense offset, with switch injection | sigma <= 10 mV, mean within 2 mV | -0.6 mV mean, 4.3 mV sigma at -40 C; -3.7 mV, 9.8 mV at 105 C, searched to 3 mV | sigma met, mean missed by 1.7 mV at 105 C |
+| Equalize residual after an opposite write | <= 10 mV | 7.2 mV at worst in mc; 3.1 mV in the slice bench | met |
+| Margin, mean over sigma | >= 12 | read of 0: 61.4 at -40 C, 34.8 at 105 C; read of 1: 62.2 and 34.7 | met |
 | Common-mode loss a read | <= 0.25 V | not taken as a figure; drift prints the level before every read | not measured |
-| Equalized level after 100 reads | 0.42 to 0.58 VDD | 0.389 (fs) to 0.404 (ff) VDD after the 100th read (row: 0.35 to 0.65) | missed at the low end by up to 0.03 VDD |
-| VREF average current | <= 15 uA | 5.1 uA at tt in the power bench | met |
-| DOUT valid after the clock edge, ss | by 4.25 ns | 4.81 to 4.96 ns (row: 5.0 ns) | missed |
-| Write flip after the clock edge, ss | by 1.75 ns, sigma near 0.05 ns | 1.63 mean, 1.66 at worst at -40 C; 1.73 mean, 1.78 at worst at 105 C; sigma 0.015 and 0.019 ns | mean met, worst sample 0.03 ns over |
-| Read noise margin | mean >= 6 sigma at every corner | fs least: 106.1 mV mean, 14.3 mV sigma, 7.4 sigma; ff most: 18.5 sigma (schematic, the cell alone) | met |
-| Supply current, tt, macro | <= 100 uA | 218.3 uA in R6; on commit e13b6b8: control drivers 178.0 (they charge the EQ, EQB, SE, LE, RST, OLE, WEN and column-select lines with the gates and extracted wires of the slices and equalizers on them, and the estimated bus that joins the slices), slices 23.7 (sense amplifiers, output stages and write drivers; the bitline charge that a read takes to ground comes back through VREF), row decoder and word lines 8.9, array 7.8, and VREF 5.1 more from the bench reference (power split bench) | missed |
-| Supply current, tt, sequencer | <= 150 uA | 179.1 uA with its output buffers (power bench, R6); on commit e13b6b8, before the clock gate, the power split bench put 158.3 of its 182.6 uA in the sequencer's cells (phase counter and window registers on the 400 MHz CLK4) and 24.4 in the buffers that drive its outputs | missed |
-| Supply current, tt, sum | <= 250 uA | 397.4 uA (power bench, R6; the row's 400 uA is met) | missed |
-| Standby, ff, 1.32 V, 105 C | <= 1 uA (stretch) | 3.65 uA | missed |
-| CPU | whole CI about 65 minutes on 8 cores | 59 minutes for `make test` in R6, 429 core minutes; see `doc/benchmark.md` | met |
+| Equalized level after 100 reads | 0.42 to 0.58 VDD | 0.389 (fs) to 0.405 (ff) VDD after the 100th read (row: 0.35 to 0.65) | missed at the low end by up to 0.03 VDD |
+| VREF average current | <= 15 uA | 5.2 uA at tt in the power bench | met |
+| DOUT valid after the CLK4 pin's edge, ss | by 4.25 ns | 3.91 to 4.08 ns over the 200 samples | met |
+| Write flip after the CLK4 pin's edge, ss | by 1.75 ns, sigma near 0.05 ns | 0.73 mean at -40 C, 0.84 mean at 105 C, 0.89 at worst; sigma 0.016 and 0.021 ns | met |
+| Read noise margin | mean >= 6 sigma at every corner | fs least: 106.1 mV mean, 14.3 mV sigma, 7.4 sigma (schematic, the cell alone) | met |
+| Supply current, tt, sum | <= 360 uA | 343.5 uA | met |
+| Supply current, tt, macro | <= 200 uA | 214.6 uA | missed |
+| Supply current, tt, sequencer with its tree and output buffers | <= 150 uA | 128.9 uA (cells and buffers 109.5, tree 19.4) | met |
+| Standby, ff, 1.32 V, 105 C | <= 1 uA (stretch) | 3.71 uA | missed |
+| CPU | whole CI about 65 minutes on 8 cores | 85 minutes for `make test` in R7, 601 core minutes | missed |
 
-The write flip is 2.5 ns less the write margin. The equalized level misses the plan's band because every read at ss takes the low bitline of all 16 columns to ground, and the charge that EQ's fall injects and VREF's droop through 5 kOhm are not all returned within the equalize; the design review's case 13 keeps the lever, a word line that closes once the split is enough. The supply misses come mostly from the control drivers, which charge the gates and extracted wires of four slices and 16 equalizers every cycle, and from the sequencer's cells, whose phase counter and window registers run on the 400 MHz clock.
+The write flip is 2.5 ns less the write margin. The equalized level misses the plan's band because every read at ss takes the low bitline of all 16 columns to ground, and the charge that EQ's fall injects and VREF's droop through 5 kOhm are not all returned within the equalize. The macro's current is mostly in its control drivers, which charge the gates and wires of four slices and sixteen equalizers every cycle, and about 7 uA of it in the hold latches (`doc/failures.md`). The sense offset's mean at 105 C moved from -1.8 mV in R6 to -3.7 mV in R7, two standard errors; the cause was not looked for.
 
 ## Layout
 
@@ -158,13 +156,7 @@ The slice's own row, equalize_residual on `benches/slice.sp`, drives every contr
 
 Every leaf cell is an xschem schematic drawn as a circuit: supplies at top and bottom, inputs on the left, outputs on the right, wires between the device pins, and each device's size reason beside it. The datasheet shows the sense amplifier and the equalizer. The control gates of the sense amplifier, the mux, the write driver and the output stage are joined to their pins by name, since wiring them would cross the data path many times. The redrawn leaves were placed and wired by a one-off drawing script run outside the repository; the .sch files are the sources from then on and are edited in xschem, so no generator is kept.
 
-The redrawing changed no device or connection. The leaves' netlists were written with `make netlists` before and after, and
-
-```
-for f in before/*.spice; do diff <(grep -v '^\*\*' $f) <(grep -v '^\*\*' build/xschem/$(basename $f)); done
-```
-
-printed no difference for any of the 13 leaves (commit eab369c): ports, device order, sizes and every internal net name are as before, so mismatch draws and probes are unchanged. The slice's LVS against them passed in the same check (`signoff run signoff/slice.toml --only drawn`) and in CI runs R5 and R6.
+The redrawing changed no device or connection: the leaves' netlists before and after it differ in no line but xschem's comments (`doc/benchmark.md` keeps the check).
 
 ## Building and testing
 
@@ -177,7 +169,7 @@ make test    # what CI runs: build, tcltest tests, signoff run on signoff/slice.
 
 Both commands first run `scripts/packages.sh`, which installs the Debian packages tcl, make, patch, git, mawk and gnuplot-nox where they are missing, as root or through sudo.
 
-`make sim` runs the march at tt, four ngspice runs of 672.5 ns side by side on the whole macro's transistors. It says so when it starts and prints each run's simulated time every 30 s, so a slow run can be told from a stuck one. It took 12.9 minutes and 48 core minutes on this machine's 8 cores, on the working tree before commit eab369c, with other work beside it. DOUT is plotted with gnuplot into `build/sim/march_dout.png`.
+`make sim` runs the march at tt, four ngspice runs of 672.5 ns side by side on the whole macro's transistors. It says so when it starts and prints each run's simulated time every 30 s, so a slow run can be told from a stuck one. It takes about 13 minutes on this machine's 8 cores (`doc/benchmark.md`). DOUT is plotted with gnuplot into `build/sim/march_dout.png`.
 
 `make` builds the xschem netlists with the kit's xschemrc, the array netlist (typed out by `scripts/gen_array.tcl`, committed beside it), the Icarus image of the sequencer for ngspice's d_cosim (with the kit's Verilog cell models, for its clock gate), its Yosys netlist on sg13g2_stdcell with a SPICE wrapper, the routed sequencer (`make routed`, one run of the stock flow into `build/routed/`, converted by the same script with each net's wire capacitance from the flow's SPEF and the clock tree on a supply of its own, for the power and standby benches), and the drawn slice (`make layout`, Magic with the kit's magicrc, into `build/layout/`). The tools needed are ngspice with XSPICE and OSDI, xschem, Icarus Verilog, Yosys, Magic, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, tclsh with tcltest, gnuplot (Debian's gnuplot-nox, which the package step installs), and `signoff`; sign-off runs the kit's KLayout DRC deck and netgen itself.
 

@@ -213,9 +213,33 @@ Two runs outside CI were timed as well. `make sim` took 12.9 minutes and 48 core
 
 The whole run stays over the 30-minute aim (ci_time in the pending list). The march and drift still take most of it.
 
-### Run R6, the last
+### Run R6
 
 Run R6 (commit 9905f7e), the same command after the model bench took its control-line loads from the mc deck, took 59 minutes for `make test` and 428.0 minutes of user and 1.4 of system time, 429 core minutes, on a quiet machine, in the clone folder `/tmp/kersa-ci-r6`. Sign-off's spec group took 3,260 s. Its figures are R5's except the model bench's, which moved by under 1 ps.
 
 A first run of the same commit, in a clone folder made by `mktemp` (`/tmp/ci.pcJ1`), was stopped after 69 minutes: with capitals in the path, ngspice lowercased the sequencer's image and vector paths, and the march runs hung (`doc/failures.md`). It made no figures.
+
+### Run R7, the last
+
+Run R7 (commit 7b5a23f) ran the same command in a clone folder with capitals, `/tmp/Kersa.R7`, after the benches moved to the CLK4 pin and the routed sequencer. It took 85 minutes for `make test` and 598.7 minutes of user and 2.2 of system time, 601 core minutes, on a quiet machine. Sign-off's spec group took 4,695 s and its faults group 334 s; `make all` now runs the stock flow once for the routed netlist, about a minute. Against R6 the run gained the reset_write bench at five corners (about 6 minutes a run on one core, with the routed sequencer on transistors), and the power and standby benches simulate the routed netlist; the march at sf and fs, the power bench and the last reset_write run were the last to end. The whole run is over R6's 59 minutes and the 30-minute aim, within CI's 120 (ci_time in the pending list). Which benches to trade was not measured in this landing.
+
+### Figures of the runs before R7
+
+R6's headline figures were counted from the bench's ideal CLK4 edge, with the windows 0.5 ns after it, and with the unplaced sequencer in the power bench: access 4.9615 ns at worst, write margin mean 0.767 ns, supply current 397.40 uA, standby 3.6467 uA, and no pass at 1.0 V. Counted from the pin, its worst access was 5.06 to 5.11 ns (`doc/failures.md`).
+
+Every figure of R4 (commit bf8f5b2) that R6 also made is the same to the digits shown, except supply_current, 401.02 uA in R4, and standby_current, 3.6453 uA: between them the sequencer's command registers moved from a register's output as their clock to the kit's clock gate on CLK4, which took 3.6 uA off the sequencer.
+
+Runs R2 (commit 5ab70d8) and R3 (commit 1c84949), the same command before the control lines carried the bus that joins the four slices (`doc/failures.md`), read 384.46 uA of supply current and 4.8756 ns of access, and met supply_current; every other figure of theirs is within 0.09 ns, 2 mV or 0.002 VDD of R4's.
+
+R1, the run of the first landing (commit "Cell access device 0.20 um long, so writes win at ff", schematic throughout, 74 minutes), read 0.0189 sigma/mean for read_margin, 4.6887 ns for access_time, 0.83 ns for the write margin's mean, 323.7 uA of supply current and 1 pass at 1.0 V. Against it, the EQ-to-word-line interlock, the faster EQ drivers, the extraction and the bus estimate moved the access 0.27 ns later and took 0.06 ns of write margin; the supply current rose by 77 uA; and the read at 1.0 V now misses its 5.0 ns DOUT sample (`doc/failures.md`).
+
+### Schematic redraw check
+
+The leaf schematics were redrawn as wired circuits in commit eab369c. The leaves' netlists were written with `make netlists` before and after, and
+
+```
+for f in before/*.spice; do diff <(grep -v '^\*\*' $f) <(grep -v '^\*\*' build/xschem/$(basename $f)); done
+```
+
+printed no difference for any of the 13 leaves: ports, device order, sizes and every internal net name were as before, so mismatch draws and probes were unchanged. The slice's LVS against them passed in the same check (`signoff run signoff/slice.toml --only drawn`). `make sim` took 12.9 minutes and 48 core minutes on the working tree before that commit, with other work beside it.
 

@@ -129,7 +129,13 @@ RST_N's release was constrained 1.875 ns after CLK4's rising edge. Once the phas
 
 The design review saw RST_N low 0.6 ns into P1 of a write raise the unaddressed WL0 to 0.81 to 1.21 V (tt, fs and ff, 105 C) and pull DL to 0.15 V under the open word line. The sequencer clears WLEN, WEN, RA, CA and D asynchronously in the same step, and it must: CLK4 may be stopped during reset, and RA, CA and D may not be unknown after it. The macro, however, let a change of RA, CA or D through to its decoder, column mux and write driver whenever it came, so the order at the word line rested on a race between the windows' paths and the address's paths. On the current tree the race happens to go the right way: `signoff sim signoff/kersa.toml reset_write` without the latches read an unaddressed word line of at most 0.017 VDD (tt, ff, fs), because WLEN reaches the row gates in two stages and the address in four. With the windows' fall put 0.3 ns behind the address at the sequencer's bridges (our own copy of the deck, tt, `/work/runs/c/dbg_before_skew`, not kept), WL0 rose to the full supply and an unaddressed cell's node moved 0.13 VDD.
 
-The macro now holds its decoded row while WLEN is high and its column address and data while WEN is high, in transparent latches (kersa_hold) that close while the window is open: four on RA in kersa_rowdec, two on CA in kersa_ctrl, and four on D in kersa_dhold between the D pins and the slices. Each latch clock is taken from the window line itself, so the window's fall turns the word line or the write driver off before the latch opens, by construction: two stages from WLEN to the word line against at least four from WLEN through the latch to a row gate, and none from WEN to the write driver's stack against four to its data input. The same skewed copy then read 0.0025 VDD on the unaddressed word lines. reset_write now cuts a write of word 63 with RST_N 0.6 ns after and 0.1 ns before an edge in P0 and P1 in one run; it read at most 0.0032 VDD on the unaddressed word lines and 0.048 VDD of cell disturbance at tt, ff and fs, the latter the written row's ordinary half-select bump, which is still settling when RST_N falls, and every cut write left its cell at a rail. Nominal mc at ss, 105 C moved by a few picoseconds (write margin 1.4726 to 1.4662 ns at 1.08 V, access 4.2095 to 4.2080 ns). The current is the cost: `signoff sim signoff/kersa.toml power --corner tt` read 397.3 uA in all, the macro 216.0 uA and the sequencer 126.4 uA, against 392.1, 209.4 and 127.7 uA for the same deck without the latches (our own copy, `/work/runs/c/powerb_tt`), which leaves 2.7 uA under the 400 uA row. A block deck at tt with all six address bits and four data bits toggling on every write drew 11 uA more, 3.7 uA of it in the three latch clocks. Sharing one WEN clock pair between the column and data latches, and a clocked keeper in place of the ratioed one, are the levers left.
+The macro now holds its decoded row while WLEN is high and its column address and data while WEN is high, in transparent latches (kersa_hold) that close while the window is open: four on RA in kersa_rowdec, two on CA in kersa_ctrl, and four on D in kersa_dhold between the D pins and the slices. Each latch clock is taken from the window line itself, so the window's fall turns the word line or the write driver off before the latch opens, by construction: two stages from WLEN to the word line against at least four from WLEN through the latch to a row gate, and none from WEN to the write driver's stack against four to its data input. The same skewed copy then read 0.0025 VDD on the unaddressed word lines. reset_write now cuts a write of word 63 with RST_N 0.6 ns after and 0.1 ns before an edge in P0 and P1 in one run; it read at most 0.0032 VDD on the unaddressed word lines and 0.048 VDD of cell disturbance at tt, ff and fs, the latter the written row's ordinary half-select bump, which is still settling when RST_N falls, and every cut write left its cell at a rail. Nominal mc at ss, 105 C moved by a few picoseconds (write margin 1.4726 to 1.4662 ns at 1.08 V, access 4.2095 to 4.2080 ns). The current is the cost: `signoff sim signoff/kersa.toml power --corner tt` read 397.3 uA in all, the macro 216.0 uA and the sequencer 126.4 uA, against 392.1, 209.4 and 127.7 uA for the same deck without the latches (our own copy, `/work/runs/c/powerb_tt`), which left 2.7 uA under the 400 uA row until the clock tree below was cut. A block deck at tt with all six address bits and four data bits toggling on every write drew 11 uA more, 3.7 uA of it in the three latch clocks. Sharing one WEN clock pair between the column and data latches, and a clocked keeper in place of the ratioed one, are the levers left.
+
+The co-simulated sequencer moves every output in the same step, so reset_write now simulates the routed sequencer on transistors, where a reset clears the address registers a decode stage before the windows. It read at most 0.0034 VDD on the unaddressed word lines at tt, ss, ff and sf. A copy with the latches' pass gates held open read 0.0034 VDD at tt and 0.0082 VDD at ff: on this sequencer the windows still win the race by their stage count, and the latches make that order hold by construction rather than by the race.
+
+## Clock tree of 55 uA on three sinks
+
+With the routed sequencer in the power bench, the clock tree alone drew 54.7 uA at tt and the whole read 382.2 uA, over the plan's 360 uA. The stock flow's CTS had built a root buffer, two branch buffers and a dummy load on CLK4, all at 400 MHz, for three sinks: the two inverters of the falling-edge phase count and the clock gate. CTS now builds a tree on the gated command clock alone, with no dummy load, and the CLK4 pin drives its three sinks directly. On the sequencer path bench at tt the tree's current fell from 54.7 to 19.4 uA and the cells' from 108.4 to 105.7 uA, and the power bench then read 343.5 uA (`signoff sim signoff/kersa.toml power --corner tt` on commit 0faf60e). The windows came 0.09 ns earlier from the pin as well.
 
 ## Model fault short of its row once the access moved
 
