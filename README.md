@@ -97,10 +97,11 @@ Figures from CI run R7, described under the table, one run each unless the row n
 | reset_wl_max | max 0.1 VDD | 0.0033682 VDD (0.0028926 to 0.0033682) | sf, the worst of five corners, four cut writes each | routed sequencer, schematic macro blocks, extracted slice | met |
 | reset_cell_disturb | max 0.1 VDD | 0.046606 VDD (0.031569 to 0.046606) | ff | same | met |
 | written_cell_rail | min 1 flag | 1 at every corner | all five corners | same | met |
+| reset_write_ran | min 1 flag | 1 at every corner | the written row's word line opened in every run (R8) | same | met |
 | slice_extracted_mc, _drift, _march, _power, _standby, _model | min 1 flag | 1 in every run | every run of each bench | extracted slice | met |
 | slice: equalize_residual, write_swing | max 10 mV, min 0.9 VDD | 3.1173 mV, 0.99978 VDD | the slice bench at tt, ss and ff | extracted slice alone | met |
 
-R7 is `bash .ci/run` with an empty HOME on a clean clone of commit 7b5a23f ("Datasheet pin timing and CYC; ..."), in the folder `/tmp/Kersa.R7`, whose name has capitals, on 2026-12-26 on this machine. It ran `make test`: 167 tcltest tests passed; `signoff run signoff/slice.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, the slice's rows, and the planted layout fault latch_sn_via caught); and `signoff run signoff/kersa.toml` made every figure above, 38 of 38 rows, and ended in SIGNOFF PASS with its three planted faults caught: cell_min_pullup by read_noise_margin, nor_stack_width by model_access_margin (4.6456 ns at ss against 4.5, a catch margin of 0.146 ns) and seq_standby_eq by logic_bench. The one stretch row still missed gates nothing. `make test` took 85 minutes and 601 core minutes (`doc/benchmark.md`). The commits after it change the README, `doc/`, the plots made from R7, the pending list, comments in two decks, and the model's default parameters, which only the Icarus benches use; the logic bench and the reset test gave the same counts with the new defaults.
+R7 is `bash .ci/run` with an empty HOME on a clean clone of commit 7b5a23f ("Datasheet pin timing and CYC; ..."), in the folder `/tmp/Kersa.R7`, whose name has capitals, on 2026-12-26 on this machine. It ran `make test`: 167 tcltest tests passed; `signoff run signoff/slice.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, the slice's rows, and the planted layout fault latch_sn_via caught); and `signoff run signoff/kersa.toml` made every figure above, 38 of 38 rows, and ended in SIGNOFF PASS with its three planted faults caught: cell_min_pullup by read_noise_margin, nor_stack_width by model_access_margin (4.6456 ns at ss against 4.5, a catch margin of 0.146 ns) and seq_standby_eq by logic_bench. The one stretch row still missed gates nothing. `make test` took 85 minutes and 601 core minutes (`doc/benchmark.md`). The commits after it change the README, `doc/`, the plots made from R7, the pending list, comments in two decks, and the model's default parameters, which only the Icarus benches use; the logic bench and the reset test gave the same counts with the new defaults. R8, the same command on commit afb3b8c, which adds those defaults and the row reset_write_ran, ended in SIGNOFF PASS with 39 of 39 rows and every figure of R7 to the last digit, in 80 minutes and 563 core minutes.
 
 The drift bench prints the equalized level before the first read and after the 100th beside the row's figure: 0.470 and 0.391 VDD at tt, 0.485 and 0.390 at ss, 0.467 and 0.405 at ff, 0.489 and 0.393 at sf, and 0.457 and 0.389 at fs.
 

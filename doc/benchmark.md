@@ -223,6 +223,10 @@ A first run of the same commit, in a clone folder made by `mktemp` (`/tmp/ci.pcJ
 
 Run R7 (commit 7b5a23f) ran the same command in a clone folder with capitals, `/tmp/Kersa.R7`, after the benches moved to the CLK4 pin and the routed sequencer. It took 85 minutes for `make test` and 598.7 minutes of user and 2.2 of system time, 601 core minutes, on a quiet machine. Sign-off's spec group took 4,695 s and its faults group 334 s; `make all` now runs the stock flow once for the routed netlist, about a minute. Against R6 the run gained the reset_write bench at five corners (about 6 minutes a run on one core, with the routed sequencer on transistors), and the power and standby benches simulate the routed netlist; the march at sf and fs, the power bench and the last reset_write run were the last to end. The whole run is over R6's 59 minutes and the 30-minute aim, within CI's 120 (ci_time in the pending list). Which benches to trade was not measured in this landing.
 
+### Run R8
+
+Run R8 (commit afb3b8c), the same command in `/tmp/Kersa.R8` after the model's default parameters and one row on a flag that reset_write already printed, took 80 minutes for `make test` and 560.7 minutes of user and 1.9 of system time, 563 core minutes, on a quiet machine, and gave every figure of R7 to the last digit.
+
 ### Figures of the runs before R7
 
 R6's headline figures were counted from the bench's ideal CLK4 edge, with the windows 0.5 ns after it, and with the unplaced sequencer in the power bench: access 4.9615 ns at worst, write margin mean 0.767 ns, supply current 397.40 uA, standby 3.6467 uA, and no pass at 1.0 V. Counted from the pin, its worst access was 5.06 to 5.11 ns (`doc/failures.md`).
