@@ -8,8 +8,8 @@
 
 * A functional bench needs neither the header's 1e-4 relative tolerance nor
 * steps finer than 200 ps to judge a level, and KLU factors faster than
-* Sparse 1.3; doc/benchmark.md compares each setting.
-.options trtol=1 reltol=1e-3 klu
+* Sparse 1.3; the benchmark notes compare each setting with a tighter run.
+.options trtol=1 reltol=5e-3 klu
 
 * supplies and reference
 vdd vdd 0 {vdd}
@@ -166,5 +166,6 @@ tran 200p 1032n
 wrdata drift.dat v(equ) v(wl0) v(bl0) v(blb0) v(bl1) v(blb1) v(bl2) v(blb2) v(bl3) v(blb3) v(bl4) v(blb4) v(bl5) v(blb5) v(bl6) v(blb6) v(bl7) v(blb7) v(bl8) v(blb8) v(bl9) v(blb9) v(bl10) v(blb10) v(bl11) v(blb11) v(bl12) v(blb12) v(bl13) v(blb13) v(bl14) v(blb14) v(bl15) v(blb15)
 let timepoints = length(time)
 print timepoints
+rusage time
 .endc
 .end

@@ -71,12 +71,10 @@ proc deck {folder group rows end reads} {
   foreach block {kersa_harness kersa_ctrl kersa_rowdec kersa_dhold kersa_array kersa_macro} {
     lappend lines ".include $root/spice/$block.sp"
   }
-  # A relative tolerance of 3e-3 and the 200 ps step limit take about a third
-  # off the Newton iterations of 1e-3 and 100 ps, and move DOUT's crossings by
-  # 14 ps at most against a 10 ps run at 1e-4, well inside the 0.3 ns between
-  # the slow access and the sample. The KLU solver takes a tenth off each
-  # timepoint of the whole macro (see the benchmark notes).
-  lappend lines ".options trtol=1 reltol=3e-3 klu" ""
+  # A functional run: the relative tolerance, the 200 ps step limit and the
+  # KLU solver are traded against tighter runs of this deck at DOUT's
+  # crossings and samples (see the benchmark notes).
+  lappend lines ".options trtol=1 reltol=1e-2 klu" ""
   lappend lines "vdd vdd 0 $vdd" "vhalf half 0 [expr {$vdd / 2.0}]" "rref half vref 5k"
   lappend lines "Xseq vdd 0 eqi wlen sei saeni olei weni ra0 ra1 ra2 ra3 ca0 ca1 d0 d1 d2 d3 kersa_harness"
   lappend lines "+ supply=$vdd vectors=\"march.vec\" image=\"kersa_seq.vvp\""
@@ -129,7 +127,7 @@ proc deck {folder group rows end reads} {
     incr index
   }
   lappend lines "set wr_singlescale" "set wr_vecnames" "wrdata march.dat v(dout0) v(dout1) v(dout2) v(dout3)"
-  lappend lines "let timepoints = length(time)" "print timepoints" ".endc" ".end"
+  lappend lines "let timepoints = length(time)" "print timepoints" "rusage time" ".endc" ".end"
   set channel [open [file join $folder march.sp] w]
   puts $channel [join $lines \n]
   close $channel

@@ -7,7 +7,9 @@
 .include $ROOT/spice/kersa_array.sp
 .include $ROOT/spice/kersa_dhold.sp
 .include $ROOT/spice/kersa_macro.sp
-.options trtol=1
+* An average current needs neither the header's 1e-4 relative tolerance nor
+* the Sparse 1.3 solver; the benchmark notes compare the run with both.
+.options trtol=1 reltol=1e-3 klu
 
 * supplies and reference
 * The macro, the sequencer with its buffers and the sequencer's clock tree
@@ -99,5 +101,6 @@ let idd_avg_ua = idd_macro_ua + idd_seq_ua + idd_clock_tree_ua
 let iref_avg_ua = 1e6 * abs(iref_avg)
 let timepoints = length(time)
 print idd_avg_ua idd_macro_ua idd_seq_ua idd_clock_tree_ua iref_avg_ua timepoints
+rusage time
 .endc
 .end

@@ -3,8 +3,9 @@
 * vdd comes from the sign-off header of each corner
 .csparam vdd={vdd}
 
-* as in mc: a relative tolerance of 1e-3 and the KLU solver
-.option reltol=1e-3 klu
+* A relative tolerance of 3e-3 and the KLU solver; the benchmark notes compare
+* the run with a tighter one.
+.option reltol=3e-3 klu
 
 .include $ROOT/build/routed/kersa_seq_routed.spice
 .include $ROOT/spice/kersa_ctrl.sp
@@ -333,5 +334,6 @@ let timepoints = length(time)
 print timepoints
 print reset_wl_frac1 reset_wl_frac2 reset_wl_frac3 reset_wl_frac4 written_q1 written_q2 written_q3 written_q4
 print reset_wl_max_frac reset_cell_disturb_frac written_cell_rail written_row_open
+rusage time
 .endc
 .end

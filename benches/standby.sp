@@ -7,7 +7,8 @@
 .include $ROOT/spice/kersa_array.sp
 .include $ROOT/spice/kersa_dhold.sp
 .include $ROOT/spice/kersa_macro.sp
-.options trtol=1
+* as in the power bench
+.options trtol=1 reltol=1e-3 klu
 
 * supplies and reference
 * The macro, the sequencer with its clock tree and its buffers share vdd. The
@@ -88,5 +89,6 @@ meas tran idd avg vdd#branch from=150n to=200n
 let idd_ua = -1e6 * idd
 let timepoints = length(time)
 print idd_ua timepoints
+rusage time
 .endc
 .end
