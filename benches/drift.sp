@@ -166,6 +166,6 @@ tran 200p 1032n
 wrdata drift.dat v(equ) v(wl0) v(bl0) v(blb0) v(bl1) v(blb1) v(bl2) v(blb2) v(bl3) v(blb3) v(bl4) v(blb4) v(bl5) v(blb5) v(bl6) v(blb6) v(bl7) v(blb7) v(bl8) v(blb8) v(bl9) v(blb9) v(bl10) v(blb10) v(bl11) v(blb11) v(bl12) v(blb12) v(bl13) v(blb13) v(bl14) v(blb14) v(bl15) v(blb15)
 let timepoints = length(time)
 print timepoints
-rusage time
+shell sh $ROOT/scripts/cpu_seconds.sh
 .endc
 .end

@@ -127,7 +127,7 @@ proc deck {folder group rows end reads} {
     incr index
   }
   lappend lines "set wr_singlescale" "set wr_vecnames" "wrdata march.dat v(dout0) v(dout1) v(dout2) v(dout3)"
-  lappend lines "let timepoints = length(time)" "print timepoints" "rusage time" ".endc" ".end"
+  lappend lines "let timepoints = length(time)" "print timepoints" "shell sh [file join $root scripts cpu_seconds.sh]" ".endc" ".end"
   set channel [open [file join $folder march.sp] w]
   puts $channel [join $lines \n]
   close $channel

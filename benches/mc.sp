@@ -320,6 +320,6 @@ print split_mv split_one_mv offset_mv margin_mv margin_one_mv t_access_ns read_c
 * write of 1 into row 0 at 42.5 ns, for the flip script
 linearize v(q) v(qb)
 wrdata mc_flip.dat v(q) v(qb)
-rusage time
+shell sh $ROOT/scripts/cpu_seconds.sh
 .endc
 .end

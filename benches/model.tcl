@@ -180,7 +180,7 @@ foreach measure [list \
     ] {
   lappend lines "meas tran $measure"
 }
-lappend lines "rusage time" ".endc"
+lappend lines "shell sh [file join $root scripts cpu_seconds.sh]" ".endc"
 set control [simulate control [join $lines \n] {
   t_bridge t_sei t_se t_se10 t_se90 t_le t_le10 t_le90 t_leb t_ole t_ole10 t_ole90 t_oleb t_seb t_olei t_bridge_on t_wlen t_wlen10 t_wlen90
   t_wlen_off t_eq10 t_wen t_wlen_write t_wlen_write_off q_read q_write q_idle
@@ -237,7 +237,7 @@ foreach measure [list \
     ] {
   lappend lines "meas tran $measure"
 }
-lappend lines "rusage time" ".endc"
+lappend lines "shell sh [file join $root scripts cpu_seconds.sh]" ".endc"
 set decoder [simulate decoder [join $lines \n] {t_wlen t_wl t_wl10 t_wl90 t_wlen_off t_wl_off q_decoder}]
 puts "decoder: [dict map {k v} $decoder {format %.4g $v}]"
 set wl_rise [expr {$wlen_rise + [ns [expr {[dict get $decoder t_wl] - [dict get $decoder t_wlen]}]]}]
@@ -293,7 +293,7 @@ lappend lines ".control" "tran 2p 4n"
 lappend lines "meas tran i_low find i(vbl_read) at=1.5n" "meas tran i_high find i(vblb_read) at=1.5n"
 lappend lines "meas tran t_start when v(bl0)=$start rise=1 from=0.5n"
 lappend lines "meas tran t_stop when v(bl0)=$stop rise=1 from=0.5n"
-lappend lines "rusage time" ".endc"
+lappend lines "shell sh [file join $root scripts cpu_seconds.sh]" ".endc"
 set column [simulate column [join $lines \n] {i_low i_high t_start t_stop}]
 puts "column: [dict map {k v} $column {format %.4g $v}]"
 # The low side's cell sinks current from its source, the high side's feeds it.
@@ -368,7 +368,7 @@ set idle_from [expr {$edge + ($cycles - 1) * $period}]
 lappend lines "meas tran q_slice_read integ i(vdd) from=${read_from}n to=[expr {$read_from + $period}]n"
 lappend lines "meas tran q_slice_idle integ i(vdd) from=${idle_from}n to=[expr {$idle_from + $period}]n"
 lappend wanted q_slice_read q_slice_idle
-lappend lines "rusage time" ".endc"
+lappend lines "shell sh [file join $root scripts cpu_seconds.sh]" ".endc"
 set sense [simulate sense [join $lines \n] $wanted]
 puts "sense: [dict map {k v} $sense {format %.4g $v}]"
 
@@ -398,7 +398,7 @@ lappend lines ".option reltol=1e-3" ".control" "tran 5p [expr {$edge + $period}]
 lappend lines "meas tran t_wl when v(wl0)=$mid rise=1"
 lappend lines "meas tran t_flip when v(cell)=0 rise=1"
 lappend lines "meas tran q_slice_write integ i(vdd) from=${edge}n to=[expr {$edge + $period}]n"
-lappend lines "rusage time" ".endc"
+lappend lines "shell sh [file join $root scripts cpu_seconds.sh]" ".endc"
 set write [simulate write [join $lines \n] {t_wl t_flip q_slice_write}]
 puts "write: [dict map {k v} $write {format %.4g $v}]"
 

@@ -101,6 +101,6 @@ let idd_avg_ua = idd_macro_ua + idd_seq_ua + idd_clock_tree_ua
 let iref_avg_ua = 1e6 * abs(iref_avg)
 let timepoints = length(time)
 print idd_avg_ua idd_macro_ua idd_seq_ua idd_clock_tree_ua iref_avg_ua timepoints
-rusage time
+shell sh $ROOT/scripts/cpu_seconds.sh
 .endc
 .end

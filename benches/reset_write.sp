@@ -334,6 +334,6 @@ let timepoints = length(time)
 print timepoints
 print reset_wl_frac1 reset_wl_frac2 reset_wl_frac3 reset_wl_frac4 written_q1 written_q2 written_q3 written_q4
 print reset_wl_max_frac reset_cell_disturb_frac written_cell_rail written_row_open
-rusage time
+shell sh $ROOT/scripts/cpu_seconds.sh
 .endc
 .end

@@ -30,6 +30,6 @@ foreach point 35 50 65
   dc vsweep 0 $&vtop 5m
   wrdata rnm_{$point}.dat v(outl) v(outr)
 end
-rusage time
+shell sh $ROOT/scripts/cpu_seconds.sh
 .endc
 .end

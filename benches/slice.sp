@@ -95,6 +95,6 @@ let residual = residual + (abs(dl_one) - residual) * (abs(dl_one) gt residual)
 let residual = residual + (abs(dl_zero) - residual) * (abs(dl_zero) gt residual)
 let eq_residual_mv = 1000 * residual
 print eq_residual_mv write_swing_frac
-rusage time
+shell sh $ROOT/scripts/cpu_seconds.sh
 .endc
 .end

@@ -89,6 +89,6 @@ meas tran idd avg vdd#branch from=150n to=200n
 let idd_ua = -1e6 * idd
 let timepoints = length(time)
 print idd_ua timepoints
-rusage time
+shell sh $ROOT/scripts/cpu_seconds.sh
 .endc
 .end

@@ -57,8 +57,8 @@ proc files_under {folder} {
   return $found
 }
 
-# ngspice analysis seconds printed by every log under a run's folder
-proc analysis_seconds {folder} {
+# CPU seconds that every ngspice run under a run's folder printed at its end
+proc cpu_seconds {folder} {
   set total 0.0
   set counted 0
   foreach file [files_under $folder] {
@@ -68,7 +68,7 @@ proc analysis_seconds {folder} {
     set channel [open $file]
     set text [read $channel]
     close $channel
-    foreach {line value} [regexp -all -inline -line {^Total analysis time \(seconds\) = (.*)$} $text] {
+    foreach {line value} [regexp -all -inline -line {^ngspice_cpu_seconds = (.*)$} $text] {
       if {![string is double -strict [string trim $value]]} {
         fail "$file: cannot read '$line'"
       }
@@ -118,7 +118,7 @@ foreach item [spec_folders $run] {
       }
       set minutes [expr {([file mtime $log] - [file mtime $log.cmd]) / 60.0}]
       set longest [expr {max($longest, $minutes)}]
-      lassign [analysis_seconds $point] lines time
+      lassign [cpu_seconds $point] lines time
       if {$lines} {
         incr counted
       }
@@ -129,7 +129,7 @@ foreach item [spec_folders $run] {
       fail "$folder holds no run"
     }
     if {$counted && $counted != $runs} {
-      fail "$folder: [expr {$runs - $counted}] of $runs runs printed no analysis time"
+      fail "$folder: [expr {$runs - $counted}] of $runs runs printed no CPU time"
     }
     set all_seconds [expr {$all_seconds + $seconds}]
     lappend rows [list $bench $fault $runs $counted $seconds $longest [dict get $limits $bench]]

@@ -27,7 +27,7 @@ figure = "mc.margin_mv"
 } kersa.toml]
 
 # One run: its command line written at start, its log minutes later, and
-# ngspice logs that print the given analysis seconds
+# ngspice logs that print the given CPU seconds
 proc point {folder log minutes seconds} {
   file mkdir $folder
   set start 1700000000
@@ -38,7 +38,7 @@ proc point {folder log minutes seconds} {
   set channel [open [file join $folder $log] w]
   if {$log eq "run.log"} {
     foreach value $seconds {
-      puts $channel "Total analysis time (seconds) = $value"
+      puts $channel "ngspice_cpu_seconds = $value"
     }
   }
   close $channel
@@ -47,7 +47,7 @@ proc point {folder log minutes seconds} {
     foreach value $seconds {
       file mkdir [file join $folder rows$index]
       set channel [open [file join $folder rows$index march.log] w]
-      puts $channel "timepoints = 1.0e+04\nTotal analysis time (seconds) = $value"
+      puts $channel "timepoints = 1.0e+04\nngspice_cpu_seconds = $value"
       close $channel
       incr index
     }
@@ -119,19 +119,19 @@ test cpu-6 {a run without its log fails} -body {
   list $status [string match "*has no run log*" $output]
 } -result {1 1}
 
-test cpu-7 {a garbled analysis time fails} -body {
+test cpu-7 {a garbled CPU time fails} -body {
   set run [file join [temporaryDirectory] seven]
   point [file join $run spec mc ss_1] run.log 1.0 {12x}
   lassign [table $run] status output
   list $status [string match "*cannot read*" $output]
 } -result {1 1}
 
-test cpu-8 {a run that printed no analysis time beside runs that did fails} -body {
+test cpu-8 {a run that printed no CPU time beside runs that did fails} -body {
   set run [file join [temporaryDirectory] eight]
   point [file join $run spec mc ss_1] run.log 1.0 {60}
   point [file join $run spec mc ss_2] run.log 1.0 {}
   lassign [table $run] status output
-  list $status [string match "*1 of 2 runs printed no analysis time*" $output]
+  list $status [string match "*1 of 2 runs printed no CPU time*" $output]
 } -result {1 1}
 
 test cpu-9 {a bench that the configuration lacks fails} -body {
