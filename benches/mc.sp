@@ -5,8 +5,10 @@
 
 * The relative tolerance is looser than the header's 1e-4 and the solver is
 * KLU; the benchmark notes compare each setting with a tighter run on this
-* deck's figures.
-.option reltol=5e-3 klu
+* deck's figures. The trapezoidal rule replaces the header's gear here: gear
+* at a tolerance this loose lost single samples to a time-step collapse,
+* while this setting ran every sample of the bench.
+.option reltol=3e-3 method=trap klu
 
 .include $ROOT/spice/kersa_harness.sp
 .include $ROOT/spice/kersa_ctrl.sp

@@ -143,7 +143,9 @@ for {set column 4} {$column < 16} {incr column} {
   lappend lines "Xeq$column half half eq_line eqb_line half vdd 0 kersa_eq"
 }
 lappend lines ".include $root/spice/kersa_ctrl.sp" ".include $root/spice/kersa_rowdec.sp"
-lappend lines ".option reltol=1e-3" ".control" "tran 5p [expr {$idle_edge + $period}]n"
+# The block runs step at most 10 ps, a step traded against 5 ps runs of the
+# same decks (see the benchmark notes).
+lappend lines ".option reltol=1e-3" ".control" "tran 10p [expr {$idle_edge + $period}]n"
 set mid $half
 set low10 [expr {0.1 * $vdd}]
 set high90 [expr {0.9 * $vdd}]
@@ -225,7 +227,7 @@ for {set row 1} {$row < 16} {incr row} {
 for {set column 0} {$column < 16} {incr column} {
   lappend lines "Xcell$column half half wl0 vdd 0 kersa_cell"
 }
-lappend lines ".option reltol=1e-3" ".control" "tran 5p [expr {$edge + $period}]n"
+lappend lines ".option reltol=1e-3" ".control" "tran 10p [expr {$edge + $period}]n"
 foreach measure [list \
     "t_wlen when v(wlen)=$mid rise=1" \
     "t_wl when v(wl0)=$mid rise=1" \
@@ -346,7 +348,7 @@ lappend lines "vole ole_line 0 [pwl 0 $ole $ole_edge]" "voleb oleb_line 0 [pwl 1
 lappend lines "vwen wen_line 0 0" "vwenb wenb_line 0 {vdd}" "vd d 0 0"
 lappend lines "elatch latch 0 xslice.sp xslice.sn 1"
 lappend lines ".ic v(xslice.dl)={vdd/2} v(xslice.dlb)={vdd/2}"
-lappend lines ".option reltol=1e-3" ".control" "tran 5p [expr {$edge + $cycles * $period}]n"
+lappend lines ".option reltol=1e-3" ".control" "tran 10p [expr {$edge + $cycles * $period}]n"
 set wanted {}
 set latch_level [expr {0.8 * $vdd}]
 set dout_low [expr {0.2 * $vdd}]
@@ -394,7 +396,7 @@ lappend lines "cbl0 bl0 0 6f" "cblb0 blb0 0 6f" "cwl0 wl0 0 10f"
 lappend lines {*}[column_cells wl0]
 lappend lines "ecell cell 0 xr0.q xr0.qb 1"
 lappend lines ".ic v(bl0)={vdd/2} v(blb0)={vdd/2} v(xslice.dl)={vdd/2} v(xslice.dlb)={vdd/2}"
-lappend lines ".option reltol=1e-3" ".control" "tran 5p [expr {$edge + $period}]n"
+lappend lines ".option reltol=1e-3" ".control" "tran 10p [expr {$edge + $period}]n"
 lappend lines "meas tran t_wl when v(wl0)=$mid rise=1"
 lappend lines "meas tran t_flip when v(cell)=0 rise=1"
 lappend lines "meas tran q_slice_write integ i(vdd) from=${edge}n to=[expr {$edge + $period}]n"

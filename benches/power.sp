@@ -9,7 +9,7 @@
 .include $ROOT/spice/kersa_macro.sp
 * An average current needs neither the header's 1e-4 relative tolerance nor
 * the Sparse 1.3 solver; the benchmark notes compare the run with both.
-.options trtol=1 reltol=1e-3 klu
+.options trtol=1 reltol=3e-3 klu
 
 * supplies and reference
 * The macro, the sequencer with its buffers and the sequencer's clock tree

@@ -8,7 +8,7 @@
 .include $ROOT/spice/kersa_dhold.sp
 .include $ROOT/spice/kersa_macro.sp
 * as in the power bench
-.options trtol=1 reltol=1e-3 klu
+.options trtol=1 reltol=3e-3 klu
 
 * supplies and reference
 * The macro, the sequencer with its clock tree and its buffers share vdd. The
