@@ -154,7 +154,9 @@ set pending 0
 set started [clock milliseconds]
 foreach run $runs {
   lassign $run group folder
-  set channel [open "|sh -c {cd \"$folder\" && exec ngspice -b march.sp > march.log 2>&1}" r]
+  # Line-buffered, so that the CPU line that the run's shell prints at its end
+  # cannot land inside one of ngspice's own lines.
+  set channel [open "|sh -c {cd \"$folder\" && exec stdbuf -oL ngspice -b march.sp > march.log 2>&1}" r]
   fconfigure $channel -blocking 0
   set ::pipe($group) $channel
   fileevent $channel readable [list finish $group]

@@ -43,7 +43,8 @@ proc simulate {name body wanted} {
   puts $channel $body
   puts $channel ".end"
   close $channel
-  if {[catch {exec sh -c "cd '$folder' && exec ngspice -b $name.sp > $name.log 2>&1"} message]} {
+  # line-buffered, as in the march
+  if {[catch {exec sh -c "cd '$folder' && exec stdbuf -oL ngspice -b $name.sp > $name.log 2>&1"} message]} {
     fail "$name: ngspice failed ($message), see [file join $folder $name.log]"
   }
   set channel [open [file join $folder $name.log]]
