@@ -62,48 +62,48 @@ The word line rises only once EQ has fallen. kersa_ctrl drives WLEN as a NOR of 
 
 ## Results
 
-Figures from CI run R7, described under the table, one run each unless the row names samples. Every clock-referenced figure counts from the CLK4 pin, and the supply current includes the routed sequencer with its clock tree. Where a row holds at several corners, temperatures or samples, the figure is the worst and the brackets give the range. The netlist column says what was simulated: "extracted slice" means the bench simulated the Magic extraction of the drawn slice (every such bench printed slice_extracted, 1), with the rest of the macro from its schematic; sign-off's own status words say "on the schematic" for these as well, because the other cells have no layout.
+Figures from CI run R11, described under the table, one run each unless the row names samples. Every clock-referenced figure counts from the CLK4 pin, and the supply current includes the routed sequencer with its clock tree. Where a row holds at several corners, temperatures or samples, the figure is the worst and the brackets give the range. The netlist column says what was simulated: "extracted slice" means the bench simulated the Magic extraction of the drawn slice (every such bench printed slice_extracted, 1), with the rest of the macro from its schematic; sign-off's own status words say "on the schematic" for these as well, because the other cells have no layout.
 
 | Row | Limit | Figure | Conditions | Netlist | Status |
 |---|---|---|---|---|---|
-| read_margin | max 0.2222 sigma/mean | 0.028766 (0.016291 to 0.028766) | ss temp=105, 100 samples at each of -40 and 105 C | extracted slice | met |
-| read_margin_mean | min 0 mV | 429.31 mV (429.31 to 456.23) | ss temp=105, mean of 100 samples | extracted slice | met |
-| access_time | max 5 ns | 4.079 ns (3.9097 to 4.079) | ss temp=105 sample 28, from the CLK4 pin | extracted slice | met |
-| access_time_margin | max 4.5 ns | 4.079 ns | same | extracted slice | met |
-| write_margin | max 0.2222 sigma/mean | 0.012468 (0.0090741 to 0.012468) | ss temp=105, 100 samples at each temperature | extracted slice | met |
-| write_margin_mean | min 0 ns | 1.6633 ns (1.6633 to 1.7657) | ss temp=105, mean of 100 samples | extracted slice | met |
+| read_margin | max 0.2222 sigma/mean | 0.03116 (0.017105 to 0.03116) | ss temp=105, 100 samples at each of -40 and 105 C | extracted slice | met |
+| read_margin_mean | min 0 mV | 428.16 mV (428.16 to 455.86) | ss temp=105, mean of 100 samples | extracted slice | met |
+| access_time | max 5 ns | 4.0804 ns (3.9162 to 4.0804) | ss temp=105 sample 28, from the CLK4 pin | extracted slice | met |
+| access_time_margin | max 4.5 ns | 4.0804 ns | same | extracted slice | met |
+| write_margin | max 0.2222 sigma/mean | 0.01295 (0.0088272 to 0.01295) | ss temp=105, 100 samples at each temperature | extracted slice | met |
+| write_margin_mean | min 0 ns | 1.6646 ns (1.6646 to 1.76) | ss temp=105, mean of 100 samples | extracted slice | met |
 | read_noise_margin | max 0.2222 sigma/mean | 0.1344 (0.054039 to 0.1344) | fs, the worst of five corners, 100 samples each | schematic (the cell alone) | met |
 | read_noise_margin_mean | min 0 mV | 106.15 mV (106.15 to 204.8) | fs, the least of five corners | schematic (the cell alone) | met |
-| equalized_level | min 0.35, max 0.65 VDD | 0.38926 VDD (0.38926 to 0.4038) | fs, the farthest from half of five corners, after reads 1 to 100 | extracted slice | met |
+| equalized_level | min 0.35, max 0.65 VDD | 0.38975 VDD (0.38975 to 0.40502) | fs, the farthest from half of five corners, after reads 1 to 100 | extracted slice | met |
 | march_typical, march | 512 bits | 512 bits at each corner | tt, ss, ff, sf, fs | extracted slice | met |
-| supply_current | max 400 uA | 343.49 uA | tt; macro 214.63, sequencer cells and output buffers 109.45, clock tree 19.41, VREF 5.16 beside them | extracted slice, routed sequencer | met |
-| supply_current_margin | max 360 uA | 343.49 uA | same | extracted slice, routed sequencer | met |
+| supply_current | max 400 uA | 344.31 uA | tt; macro 214.46, sequencer cells and output buffers 110.52, clock tree 19.34, VREF 5.18 beside them | extracted slice, routed sequencer | met |
+| supply_current_margin | max 360 uA | 344.31 uA | same | extracted slice, routed sequencer | met |
 | standby_current (stretch) | max 1 uA | 3.7055 uA | ff, CE low and CLK4 stopped | extracted slice, routed sequencer | missed (stretch) |
 | low_supply_read (stretch) | min 1 pass | 1 pass | ss temp=27 vdd=1.0, the sequencer's 1.0 V delay | extracted slice | met |
-| model_access | max 10 % | 0.34 % (0.052 to 0.34) | ss, the worst of five corners | model against transistors, extracted slice | met |
-| model_se_to_dout | max 10 % | 1.476 % (0.407 to 1.476) | ss, the worst of five corners | model against transistors, extracted slice | met |
-| model_access_limit, model_access_margin | max 5.0 and 4.5 ns | 3.9597 ns (2.302 to 3.9597) | ss, the worst of five corners | model | met |
+| model_access | max 10 % | 0.247 % (0.041 to 0.247) | ss, the worst of five corners | model against transistors, extracted slice | met |
+| model_se_to_dout | max 10 % | 0.977 % (0.351 to 0.977) | ss, the worst of five corners | model against transistors, extracted slice | met |
+| model_access_limit, model_access_margin | max 5.0 and 4.5 ns | 3.9594 ns (2.3033 to 3.9594) | ss, the worst of five corners | model | met |
 | logic_bench | max 0 count | 0 failures in 1,725 reads and 4,259 cycles | tt | RTL and model in Icarus | met |
 | logic_reset | max 0 count | 0 unknown outputs in 12 resets | tt | RTL and model in Icarus | met |
 | flow_routing | max 0 count | 0 | the flow's slow and fast corners | routed sequencer | met |
 | flow_slack_slow, flow_slack_fast | min 0 ns | 0.087 and 0.173 ns | slow (1.08 V, 125 C) and fast (1.32 V, -40 C), 5% derate | routed sequencer | met |
 | flow_window_delay | max 0.85 ns | 0.763 ns | slow, CLK4 pin to the slowest window | routed sequencer | met |
 | flow_window_early_fast | min 0.15 ns | 0.192 ns | fast, CLK4 pin to the earliest window | routed sequencer | met |
-| read_margin_one | max 0.2222 sigma/mean | 0.028824 (0.01607 to 0.028824) | ss temp=105, 100 samples at each temperature | extracted slice | met |
-| read_margin_one_mean | min 0 mV | 428.43 mV (428.43 to 447.82) | ss temp=105 | extracted slice | met |
-| equalize_residual | max 10 mV | 7.196 mV (1.8879 to 7.196) | ss temp=-40 sample 85 | extracted slice | met |
-| eq_wl_gap | min 0 ns | 0.17313 ns (0.17313 to 0.3531) | ff, the least of five corners, over 101 reads | extracted slice | met |
-| eq_wl_gap_access | min 0 ns | 0.3144 ns (0.3144 to 0.35384) | ss temp=-40 sample 28 | extracted slice | met |
-| reset_wl_max | max 0.1 VDD | 0.0033682 VDD (0.0028926 to 0.0033682) | sf, the worst of five corners, four cut writes each | routed sequencer, schematic macro blocks, extracted slice | met |
-| reset_cell_disturb | max 0.1 VDD | 0.046606 VDD (0.031569 to 0.046606) | ff | same | met |
+| read_margin_one | max 0.2222 sigma/mean | 0.029998 (0.017381 to 0.029998) | ss temp=105, 100 samples at each temperature | extracted slice | met |
+| read_margin_one_mean | min 0 mV | 429.46 mV (429.46 to 447.99) | ss temp=105 | extracted slice | met |
+| equalize_residual | max 10 mV | 7.2098 mV (1.8702 to 7.2098) | ss temp=-40 sample 85 | extracted slice | met |
+| eq_wl_gap | min 0 ns | 0.16132 ns (0.16132 to 0.33315) | ff, the least of five corners, over 101 reads | extracted slice | met |
+| eq_wl_gap_access | min 0 ns | 0.30275 ns (0.30275 to 0.34424) | ss temp=-40 sample 28 | extracted slice | met |
+| reset_wl_max | max 0.1 VDD | 0.0033564 VDD (0.002846 to 0.0033564) | sf, the worst of five corners, four cut writes each | routed sequencer, schematic macro blocks, extracted slice | met |
+| reset_cell_disturb | max 0.1 VDD | 0.04578 VDD (0.031174 to 0.04578) | ff | same | met |
 | written_cell_rail | min 1 flag | 1 at every corner | all five corners | same | met |
-| reset_write_ran | min 1 flag | 1 at every corner | the written row's word line opened in every run (R8) | same | met |
+| reset_write_ran | min 1 flag | 1 at every corner | the written row's word line opened in every run | same | met |
 | slice_extracted_mc, _drift, _march, _power, _standby, _model | min 1 flag | 1 in every run | every run of each bench | extracted slice | met |
 | slice: equalize_residual, write_swing | max 10 mV, min 0.9 VDD | 3.1173 mV, 0.99978 VDD | the slice bench at tt, ss and ff | extracted slice alone | met |
 
-R7 is `bash .ci/run` with an empty HOME on a clean clone of commit 7b5a23f ("Datasheet pin timing and CYC; ..."), in the folder `/tmp/Kersa.R7`, whose name has capitals, on 2026-12-26 on this machine. It ran `make test`: 167 tcltest tests passed; `signoff run signoff/slice.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, the slice's rows, and the planted layout fault latch_sn_via caught); and `signoff run signoff/kersa.toml` made every figure above, 38 of 38 rows, and ended in SIGNOFF PASS with its three planted faults caught: cell_min_pullup by read_noise_margin, nor_stack_width by model_access_margin (4.6456 ns at ss against 4.5, a catch margin of 0.146 ns) and seq_standby_eq by logic_bench. The one stretch row still missed gates nothing. `make test` took 85 minutes and 601 core minutes (`doc/benchmark.md`). The commits after it change the README, `doc/`, the plots made from R7, the pending list, comments in two decks, and the model's default parameters, which only the Icarus benches use; the logic bench and the reset test gave the same counts with the new defaults. R8, the same command on commit afb3b8c, which adds those defaults and the row reset_write_ran, ended in SIGNOFF PASS with 39 of 39 rows and every figure of R7 to the last digit, in 80 minutes and 563 core minutes.
+R11 is `bash .ci/run` with an empty HOME on a clean clone of commit 2e4fd96 ("March and model benches run ngspice line-buffered, ..."), in the folder `/tmp/Kersa.R11`, whose name has capitals, on 2026-12-26 on this machine. It ran `make test`: 180 tcltest tests passed; `signoff run signoff/slice.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, the slice's rows, and the planted layout fault latch_sn_via caught); and `signoff run signoff/kersa.toml` made every figure above, 39 of 39 rows, and ended in SIGNOFF PASS with its three planted faults caught: cell_min_pullup by read_noise_margin, nor_stack_width by model_access_margin (4.6451 ns at ss against 4.5, a catch margin of 0.145 ns) and seq_standby_eq by logic_bench (2469 failures). The one stretch row still missed gates nothing. `make test` took 51 minutes and 383.5 core minutes, against 80 minutes and 563 core minutes for R8, the last run before the benches' tolerances were traded. Each trade and each figure's shift from R8, inside a tenth of its margin, is in `doc/benchmark.md`, with the CPU of each bench.
 
-The drift bench prints the equalized level before the first read and after the 100th beside the row's figure: 0.470 and 0.391 VDD at tt, 0.485 and 0.390 at ss, 0.467 and 0.405 at ff, 0.489 and 0.393 at sf, and 0.457 and 0.389 at fs.
+The drift bench prints the equalized level before the first read and after the 100th beside the row's figure: 0.472 and 0.393 VDD at tt, 0.485 and 0.391 at ss, 0.471 and 0.405 at ff, 0.491 and 0.394 at sf, and 0.459 and 0.395 at fs.
 
 The DOUT plot of the march at typical (run R7, rows 0 to 3, extracted slice, `make plots`):
 
@@ -111,27 +111,27 @@ The DOUT plot of the march at typical (run R7, rows 0 to 3, extracted slice, `ma
 
 ## Against the plan's budgets
 
-The plan's read budget at ss, 1.08 V, over the 100 samples of each temperature of run R7 (extracted slice), and its other budgets, from R7 as well.
+The plan's read budget at ss, 1.08 V, over the 100 samples of each temperature of run R11 (extracted slice), and its other budgets, from R11 as well.
 
 | Term | Budget | Figure | Status |
 |---|---|---|---|
-| Bitline split at SE fall, at the SA input | mean >= 300 mV, sigma <= 20 mV | read of 0: 456.8 mV mean, 5.8 mV sigma at -40 C; 433.0 mV, 7.3 mV at 105 C | met |
-| Sense offset, with switch injection | sigma <= 10 mV, mean within 2 mV | -0.6 mV mean, 4.3 mV sigma at -40 C; -3.7 mV, 9.8 mV at 105 C, searched to 3 mV | sigma met, mean missed by 1.7 mV at 105 C |
+| Bitline split at SE fall, at the SA input | mean >= 300 mV, sigma <= 20 mV | read of 0: 456.7 mV mean, 5.8 mV sigma at -40 C; 432.8 mV, 7.4 mV at 105 C | met |
+| Sense offset, with switch injection | sigma <= 10 mV, mean within 2 mV | -0.8 mV mean, 4.9 mV sigma at -40 C; -4.7 mV, 10.9 mV at 105 C, searched to 3 mV | met at -40 C; at 105 C sigma missed by 0.9 mV, mean by 2.7 mV |
 | Equalize residual after an opposite write | <= 10 mV | 7.2 mV at worst in mc; 3.1 mV in the slice bench | met |
-| Margin, mean over sigma | >= 12 | read of 0: 61.4 at -40 C, 34.8 at 105 C; read of 1: 62.2 and 34.7 | met |
+| Margin, mean over sigma | >= 12 | read of 0: 58.5 at -40 C, 32.1 at 105 C; read of 1: 57.5 and 33.3 | met |
 | Common-mode loss a read | <= 0.25 V | not taken as a figure; drift prints the level before every read | not measured |
-| Equalized level after 100 reads | 0.42 to 0.58 VDD | 0.389 (fs) to 0.405 (ff) VDD after the 100th read (row: 0.35 to 0.65) | missed at the low end by up to 0.03 VDD |
+| Equalized level after 100 reads | 0.42 to 0.58 VDD | 0.390 (fs) to 0.405 (ff) VDD, the least over the equalizes after reads 1 to 100 (row: 0.35 to 0.65) | missed at the low end by up to 0.03 VDD |
 | VREF average current | <= 15 uA | 5.2 uA at tt in the power bench | met |
-| DOUT valid after the CLK4 pin's edge, ss | by 4.25 ns | 3.91 to 4.08 ns over the 200 samples | met |
-| Write flip after the CLK4 pin's edge, ss | by 1.75 ns, sigma near 0.05 ns | 0.73 mean at -40 C, 0.84 mean at 105 C, 0.89 at worst; sigma 0.016 and 0.021 ns | met |
+| DOUT valid after the CLK4 pin's edge, ss | by 4.25 ns | 3.92 to 4.08 ns over the 200 samples | met |
+| Write flip after the CLK4 pin's edge, ss | by 1.75 ns, sigma near 0.05 ns | 0.74 mean at -40 C, 0.84 mean at 105 C, 0.89 at worst; sigma 0.016 and 0.022 ns | met |
 | Read noise margin | mean >= 6 sigma at every corner | fs least: 106.1 mV mean, 14.3 mV sigma, 7.4 sigma (schematic, the cell alone) | met |
-| Supply current, tt, sum | <= 360 uA | 343.5 uA | met |
-| Supply current, tt, macro | <= 200 uA | 214.6 uA | missed |
-| Supply current, tt, sequencer with its tree and output buffers | <= 150 uA | 128.9 uA (cells and buffers 109.5, tree 19.4) | met |
+| Supply current, tt, sum | <= 360 uA | 344.3 uA | met |
+| Supply current, tt, macro | <= 200 uA | 214.5 uA | missed |
+| Supply current, tt, sequencer with its tree and output buffers | <= 150 uA | 129.9 uA (cells and buffers 110.5, tree 19.3) | met |
 | Standby, ff, 1.32 V, 105 C | <= 1 uA (stretch) | 3.71 uA | missed |
-| CPU | whole CI about 65 minutes on 8 cores | 85 minutes for `make test` in R7, 601 core minutes | missed |
+| CPU | whole CI about 65 minutes on 8 cores, and here at most 75 minutes and 400 core minutes | 51 minutes for `make test` in R11, 383.5 core minutes | met |
 
-The write flip is 2.5 ns less the write margin. The equalized level misses the plan's band because every read at ss takes the low bitline of all 16 columns to ground, and the charge that EQ's fall injects and VREF's droop through 5 kOhm are not all returned within the equalize. The macro's current is mostly in its control drivers, which charge the gates and wires of four slices and sixteen equalizers every cycle, and about 7 uA of it in the hold latches (`doc/failures.md`). The sense offset's mean at 105 C moved from -1.8 mV in R6 to -3.7 mV in R7, two standard errors; the cause was not looked for.
+The write flip is 2.5 ns less the write margin. The equalized level misses the plan's band because every read at ss takes the low bitline of all 16 columns to ground, and the charge that EQ's fall injects and VREF's droop through 5 kOhm are not all returned within the equalize. The macro's current is mostly in its control drivers, which charge the gates and wires of four slices and sixteen equalizers every cycle, and about 7 uA of it in the hold latches (`doc/failures.md`). The sense offset's figures move with the simulator's tolerance, because the offset search cannot recover from a decision taken within numerical noise of its trip point (`doc/failures.md`): at 105 C its mean read -1.8 mV in R6, -3.7 mV in R7 and -4.7 mV in R11, and its sigma 9.8 mV in R7 and 10.9 mV in R11.
 
 ## Layout
 
@@ -170,7 +170,7 @@ make test    # what CI runs: build, tcltest tests, signoff run on signoff/slice.
 
 Both commands first run `scripts/packages.sh`, which installs the Debian packages tcl, make, patch, git, mawk and gnuplot-nox where they are missing, as root or through sudo.
 
-`make sim` runs the march at tt, four ngspice runs of 672.5 ns side by side on the whole macro's transistors. It says so when it starts and prints each run's simulated time every 30 s, so a slow run can be told from a stuck one. It takes about 13 minutes on this machine's 8 cores (`doc/benchmark.md`). DOUT is plotted with gnuplot into `build/sim/march_dout.png`.
+`make sim` runs the march at tt, four ngspice runs of 672.5 ns side by side on the whole macro's transistors. It says so when it starts and prints each run's simulated time every 30 s, so a slow run can be told from a stuck one. It took about 13 minutes on this machine's 8 cores before the march's tolerance was traded for CI run R9 (`doc/benchmark.md`), and each of its runs now takes about 37% fewer Newton iterations; it was not timed again. DOUT is plotted with gnuplot into `build/sim/march_dout.png`.
 
 `make` builds the xschem netlists with the kit's xschemrc, the array netlist (typed out by `scripts/gen_array.tcl`, committed beside it), the Icarus image of the sequencer for ngspice's d_cosim (with the kit's Verilog cell models, for its clock gate), its Yosys netlist on sg13g2_stdcell with a SPICE wrapper, the routed sequencer (`make routed`, one run of the stock flow into `build/routed/`, converted by the same script with each net's wire capacitance from the flow's SPEF and the clock tree on a supply of its own, for the power and standby benches), and the drawn slice (`make layout`, Magic with the kit's magicrc, into `build/layout/`). The tools needed are ngspice with XSPICE and OSDI, xschem, Icarus Verilog, Yosys, Magic, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, tclsh with tcltest, gnuplot (Debian's gnuplot-nox, which the package step installs), and `signoff`; sign-off runs the kit's KLayout DRC deck and netgen itself.
 
@@ -186,6 +186,7 @@ make curves          # access time against supply and temperature at tt and ss, 
 make plots RUN=build/signoff/kersa RUN_NAME="CI run R7"   # the datasheet's plots from a whole sign-off run
 make schematic-png   # the datasheet's schematics from xschem's SVG export (needs Debian's librsvg2-bin)
 make layout          # the drawn slice alone
+tclsh scripts/bench_cpu.tcl build/signoff/kersa signoff/kersa.toml   # each bench's CPU and its longest run against its time-out
 ```
 
 `signoff` is the project's sign-off tool and is needed to run the checks. Only a last line of SIGNOFF PASS is signed off. Until then the run ends in SIGNOFF OPEN, and every row that is not yet met, or not yet built, is listed in `signoff/pending` with its reason. CI prints that list after every run.
@@ -202,7 +203,7 @@ make layout          # the drawn slice alone
 | `flow/` | the sequencer's OpenROAD flow script, its configuration and SDC |
 | `synth/` | the sequencer's Yosys script and the netlist-to-SPICE converter, which adds the flow's wire loads |
 | `plots/` | gnuplot scripts of the datasheet's plots and of `make sim` |
-| `scripts/` | package step, stimulus writer, input linker of the co-simulating decks, array generator, the command benches' shared set-up, the Tcl measurements, and the layout PNG writer (klayout module) |
+| `scripts/` | package step, stimulus writer, input linker of the co-simulating decks, array generator, the command benches' shared set-up, the Tcl measurements, the CPU print of every ngspice run and the CPU table of a sign-off run, and the layout PNG writer (klayout module) |
 | `layout/` | Magic Tcl script of the drawn output-bit slice |
 | `signoff/` | sign-off configurations of the macro and the slice, the locked rows, and the pending list |
 | `crossings/` | configurations that add the passive crossings for `make crossings` |

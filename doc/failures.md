@@ -140,3 +140,13 @@ With the routed sequencer in the power bench, the clock tree alone drew 54.7 uA 
 ## Model fault short of its row once the access moved
 
 With the windows launched half a phase earlier, the model's access at ss fell to 3.96 ns from the pin, and the planted fault nor_stack_width, the NOR drivers' pull-up stack at 4 um, moved it by only 0.39 ns, under the model's own 4.5 ns row (4.35 ns). At 2 um and 1 um the stack left LE too slow for the model bench's block runs, which then failed to measure instead of missing the row. The fault now draws the stack at 3 um, the word-line driver's pmos width, and the model's access at ss reads 4.646 ns (`signoff sim signoff/kersa.toml model --corner ss` on a patched copy of the tree), 0.146 ns past the row.
+
+## Offset search sent away by a decision at its trip point
+
+While the mc deck's tolerance was traded (`doc/benchmark.md`, trades of runs R9 and R10), seed 4 at ss, 1.08 V, 105 C gave an offset of -27 mV at reltol 1e-4 and 1e-3, -21 mV at 2e-3 and -3 mV at 3e-3 and 5e-3 (gear in each). We printed the latch difference at each of the search's decisions. With -24 mV across DL and DLB, the search's second point, the latch read +29, +12, -0.3, -15 and -27 mV at those tolerances 1.4 ns after SE's fall, where every other decision read 80 to 430 mV, so that sample's trip point lies within about 1 mV of -24 mV. The binary search has no way back from a wrong step. A decision taken within numerical noise of the trip point can therefore move the result by up to 21 mV, and the read margin with it, while the decisions away from the trip point stay right.
+
+Not mended yet. Over the 100 samples at 105 C the offset's sigma read 9.8 mV in R8, 6.4 mV with gear at 4e-3 and 10.9 mV with the trapezoidal rule at 3e-3, which CI now runs; the read margin's rows moved by less than a tenth of their margins. A search that rechecks its last point, or steps back once, would bound the error to one step. The sense offset's mean and sigma in the README's budget table should be read with that in mind.
+
+## mc sample lost to a time-step collapse at a looser tolerance
+
+CI run R9 ran the mc deck at reltol 5e-3, a setting chosen on ten samples. Sample 77 at ss, 1.08 V, -40 C stopped at 2.5 ns with "Timestep too small" on node se, so none of the mc rows had a value and `signoff run signoff/kersa.toml` ended in SIGNOFF FAIL, although every other row was met. At 5e-3 that sample still failed with itl4 at 30 or 50, with gmin at 1e-11 and with abstol at 1e-11. A vntol of 1e-7 saved it, but the same bench then lost sample 82 at -40 C at 61.5 ns on node vref. Each looser setting moved the collapse to another sample rather than removing it, and the trapezoidal rule at 4e-3 lost sample 45 at -40 C. A tolerance trade on a Monte Carlo bench is therefore checked on all 201 of its runs with `signoff sim signoff/kersa.toml mc --corner ss` before it goes into CI, not on a handful of samples. The mc deck now runs the trapezoidal rule at 3e-3, which ran all 201 runs there, as did gear at 4e-3.
