@@ -101,7 +101,7 @@ Figures from CI run R11, described under the table, one run each unless the row 
 | slice_extracted_mc, _drift, _march, _power, _standby, _model | min 1 flag | 1 in every run | every run of each bench | extracted slice | met |
 | slice: equalize_residual, write_swing | max 10 mV, min 0.9 VDD | 3.1173 mV, 0.99978 VDD | the slice bench at tt, ss and ff | extracted slice alone | met |
 
-R11 is `bash .ci/run` with an empty HOME on a clean clone of commit 2e4fd96 ("March and model benches run ngspice line-buffered, ..."), in the folder `/tmp/Kersa.R11`, whose name has capitals, on 2026-12-26 on this machine. It ran `make test`: 180 tcltest tests passed; `signoff run signoff/slice.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, the slice's rows, and the planted layout fault latch_sn_via caught); and `signoff run signoff/kersa.toml` made every figure above, 39 of 39 rows, and ended in SIGNOFF PASS with its three planted faults caught: cell_min_pullup by read_noise_margin, nor_stack_width by model_access_margin (4.6451 ns at ss against 4.5, a catch margin of 0.145 ns) and seq_standby_eq by logic_bench (2469 failures). The one stretch row still missed gates nothing. `make test` took 51 minutes and 383.5 core minutes, against 80 minutes and 563 core minutes for R8, the last run before the benches' tolerances were traded. Each trade and each figure's shift from R8, inside a tenth of its margin, is in `doc/benchmark.md`, with the CPU of each bench.
+R11 is `bash .ci/run` with an empty HOME on a clean clone of commit 2e4fd96 ("March and model benches run ngspice line-buffered, ..."), in the folder `/tmp/Kersa.R11`, whose name has capitals, on 2026-12-26 on this machine. It ran `make test`: 180 tcltest tests passed; `signoff run signoff/slice.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, the slice's rows, and the planted layout fault latch_sn_via caught); and `signoff run signoff/kersa.toml` made every figure above, 39 of 39 rows, and ended in SIGNOFF PASS with its three planted faults caught: cell_min_pullup by read_noise_margin, nor_stack_width by model_access_margin (4.6451 ns at ss against 4.5, a catch margin of 0.145 ns) and seq_standby_eq by logic_bench (2469 failures). The one stretch row still missed gates nothing. `make test` took 55 minutes and 402.9 core minutes, 2.9 over the 400 that CI is held to here (R10, with the same figures, took 51 and 383.5), against 80 minutes and 563 core minutes for R8, the last run before the benches' tolerances were traded. Each trade and each figure's shift from R8, inside a tenth of its margin, is in `doc/benchmark.md`, with the CPU of each bench.
 
 The drift bench prints the equalized level before the first read and after the 100th beside the row's figure: 0.472 and 0.393 VDD at tt, 0.485 and 0.391 at ss, 0.471 and 0.405 at ff, 0.491 and 0.394 at sf, and 0.459 and 0.395 at fs.
 
@@ -129,7 +129,7 @@ The plan's read budget at ss, 1.08 V, over the 100 samples of each temperature o
 | Supply current, tt, macro | <= 200 uA | 214.5 uA | missed |
 | Supply current, tt, sequencer with its tree and output buffers | <= 150 uA | 129.9 uA (cells and buffers 110.5, tree 19.3) | met |
 | Standby, ff, 1.32 V, 105 C | <= 1 uA (stretch) | 3.71 uA | missed |
-| CPU | whole CI about 65 minutes on 8 cores, and here at most 75 minutes and 400 core minutes | 51 minutes for `make test` in R11, 383.5 core minutes | met |
+| CPU | whole CI about 65 minutes on 8 cores, and here at most 75 minutes and 400 core minutes | 55 minutes for `make test` in R11, 402.9 core minutes (383.5 in R10) | minutes met, core minutes missed by 2.9 |
 
 The write flip is 2.5 ns less the write margin. The equalized level misses the plan's band because every read at ss takes the low bitline of all 16 columns to ground, and the charge that EQ's fall injects and VREF's droop through 5 kOhm are not all returned within the equalize. The macro's current is mostly in its control drivers, which charge the gates and wires of four slices and sixteen equalizers every cycle, and about 7 uA of it in the hold latches (`doc/failures.md`). The sense offset's figures move with the simulator's tolerance, because the offset search cannot recover from a decision taken within numerical noise of its trip point (`doc/failures.md`): at 105 C its mean read -1.8 mV in R6, -3.7 mV in R7 and -4.7 mV in R11, and its sigma 9.8 mV in R7 and 10.9 mV in R11.
 

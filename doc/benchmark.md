@@ -22,7 +22,7 @@ The header of every run sets `method=gear reltol=1e-4`. The mc and drift decks s
 | mc, tt, 1.2 V, no mismatch | whole run, 91 ns | 5,038 timepoints, 104 s | 2,372 timepoints, 62 s | split 651.7 against 651.8 mV, access 4.395 against 4.399 ns, offset 3 mV in both, residual 0.10 mV in both |
 | march, tt, rows 0 to 3 | first 45 ns (reset and writes) | 1,470 timepoints, 117 s | 866 timepoints, 60 s | no read in the window; the full run is judged by bits_correct |
 
-The mc comparison ran two copies of one deck side by side (`/work/runs` folders, not kept), with five other runs on the machine. In the same march window a trtol of 7 instead of 1 left 866 timepoints unchanged, and a 200 ps step limit instead of 100 ps gave 686. The march kept 100 ps then, because its DOUT sample sits 5.0 ns after each edge and the access time at ss is within 0.4 ns of it. The next section measures that risk against DOUT's crossings and finds 200 ps safe.
+The mc comparison ran two copies of one deck side by side (`/work/runs` folders, not kept), with five other runs on the machine. In the same march window a trtol of 7 instead of 1 left 866 timepoints unchanged (ngspice held trtol at 1 in both, see the next section), and a 200 ps step limit instead of 100 ps gave 686. The march kept 100 ps then, because its DOUT sample sits 5.0 ns after each edge and the access time at ss is within 0.4 ns of it. The next section measures that risk against DOUT's crossings and finds 200 ps safe.
 
 | Bench | Window | Sparse 1.3 | KLU | Figures |
 |---|---|---|---|---|
@@ -48,7 +48,7 @@ At the settings the march had (100 ps step limit, reltol 1e-3, trtol 1, KLU), th
 | Neither, at the 100 ps limit | 681 | 588 |
 | Neither, shorter (the macro switching) | 980 | 1,042 |
 
-Timepoints crowd into the 0.5 ns after each bridge transition and thin out to the step limit later in each CLK4 cycle. A trtol of 7 and an itl4 of 20 gave runs identical to the last digit to trtol 1 and itl4 10, so neither the truncation-error estimate nor the iteration limit sets a step here. The steps are set by the step limit in the quiet stretches, and near the edges by the breakpoints that the bridges and the event-driven sequencer place and by the rejected timepoints, a quarter of all, which fall with a looser reltol (770 at 1e-3, 359 at 5e-3).
+Timepoints crowd into the 0.5 ns after each bridge transition and thin out to the step limit later in each CLK4 cycle. A trtol of 7 and an itl4 of 20 gave runs identical to the last digit to trtol 1 and itl4 10. The trtol runs were void, because ngspice sets trtol to 1 in any deck that holds XSPICE 'A' devices (it prints "Reducing trtol to 1 for xspice 'A' devices") unless the control variable xtrtol is set; the trades of run R9 below ran trtol 7 with `set xtrtol=7`. The steps are set by the step limit in the quiet stretches, and near the edges by the breakpoints that the bridges and the event-driven sequencer place and by the rejected timepoints, a quarter of all, which fall with a looser reltol (770 at 1e-3, 359 at 5e-3).
 
 ### Trades on the march
 
@@ -116,7 +116,7 @@ The word line now waits for EQ's fall, with new EQ drivers, so the short window 
 
 The drift bench was measured the same way on its first 100 ns, the reset cycle and nine reads of word 0, from a copy of its deck with the cells and the corner header included, first on the tree of commit 24f9ce8 in `/work/runs/cicost/d`. Its figure is the equalized level, the mean of BL and BLB of each of the 16 pairs at the end of each equalize as a fraction of VDD. The shift is the largest over the nine equalizes and 16 pairs, eq_level_frac is judged over every equalize of the window, and a trade passes if no level moves by more than 0.001 of VDD at either corner. At ss the operating point fails at reltol 1e-4 (gmin stepping, source stepping and the transient operating point all fail), so the ss reference runs at 2e-4.
 
-At its settings (200 ps step limit, reltol 1e-3, trtol 1, Sparse 1.3) drift takes 2,673 accepted and 1,036 rejected timepoints and 12,469 Newton iterations in the window at tt, 26.7 a ns. Every 10 ns cycle is a read, so only 213 steps sit at the step limit. 224 fall in a bridge ramp, 704 in a buf_2 edge, and the other 1,531 are shorter steps while the slices switch. A trtol of 7 again changes nothing.
+At its settings (200 ps step limit, reltol 1e-3, trtol 1, Sparse 1.3) drift takes 2,673 accepted and 1,036 rejected timepoints and 12,469 Newton iterations in the window at tt, 26.7 a ns. Every 10 ns cycle is a read, so only 213 steps sit at the step limit. 224 fall in a bridge ramp, 704 in a buf_2 edge, and the other 1,531 are shorter steps while the slices switch. A trtol of 7 again changes nothing, for the same reason as in the march.
 
 | Setting | Corner | Accepted timepoints | A ns | Rejected | Newton iterations | Seconds | eq_level_frac | Largest level shift (0.001 VDD) | Largest shift of an equalize end (ps) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -159,6 +159,93 @@ Here reltol 2e-3 and 5e-3 fail, at 0.0013 and 0.0028 of VDD, and only KLU passes
 ### Not run
 
 The trades ran nominal and on the schematic only, without the extracted slice. The bridge edge trades ran at tt only. The march with the new settings ran whole at tt and ss for rows 0 to 3, and not at ff, sf or fs, nor for rows 4 to 15, before CI runs R2 and R3 ran it whole at all five corners. mc keeps its settings, because its access and flip times need fine steps near their edges, and none of its trades were measured. The references were not checked against a 5 ps run.
+
+## Trades of runs R9 and R10
+
+R8 took 80 minutes and 563 core minutes here. The same clean-clone CI on another 8-core machine took 134 minutes and 956 core minutes, and reset_write at tt and ff hit its 15-minute time-out there, so CI is now held to 400 core minutes and 75 minutes here, with every bench's run under a third of its time-out. The trades below were measured on commit 985a942 and the commits after it, with the extracted slice. Each bench ran once as it stood and once for each candidate setting, nominal unless a seed is named, in its own folder under `/work/runs` (not kept), made by `signoff sim` and rerun with `ngspice -b` after one option line was edited. Up to eighteen runs shared the machine at a time. The CPU seconds are user time from `/usr/bin/time` or from the run's own process (`scripts/cpu_seconds.sh`), and a march run took 510 s alone against 508 s beside nine others, so the load moves them little on this machine; ngspice's own "Total analysis time" is wall time and is not used. A setting is taken only where no figure moves by more than a tenth of its margin to its limit, the margin being taken at the worst figure of R8, and a Monte Carlo setting only once it has run every sample of its bench.
+
+### March
+
+Rows 0 to 3 at ss (1.08 V, -40 C), the whole run of 672.5 ns. The figures are DOUT at each 5.0 ns sample and DOUT's 20% and 80% crossings after each of the 32 read edges on all four bits, against the run as it stood. Its latest crossing lies 3.911 ns after the edge, 1.089 ns before the sample, so a tenth of the margin is 109 ps. The earlier trades put the former setting within 14 ps of a 10 ps run at reltol 1e-4.
+
+| Setting | Timepoints | Newton iterations | CPU (s) | Crossing shift (ps) | Sample shift (mV) | Latest crossing (ns) |
+|---|---|---|---|---|---|---|
+| former: reltol 3e-3, 200 ps, trtol 1 | 11,265 | 55,976 | 824 | 0 | 0 | 3.911 |
+| reltol 5e-3 | 9,244 | 44,872 | 643 | 15.5 | 0.04 | 3.923 |
+| reltol 1e-2, taken | 7,217 | 35,255 | 508 | 32.5 | 0.05 | 3.939 |
+| reltol 1e-2, 400 ps | 6,518 | 33,532 | 507 | 47.2 | 0.08 | 3.952 |
+| reltol 2e-2 | 5,773 | 29,457 | 447 | 78.1 | 0.11 | 3.972 |
+| reltol 3e-3, trtol 7 | 5,755 | 31,443 | 485 | 80.4 | 0.11 | 3.973 |
+| reltol 1e-2, trtol 2 | 5,766 | - | 464 | 77.9 | 0.11 | 3.972 |
+| reltol 1e-2, trtol 7 | 4,453 | 24,192 | 374 | 104.4 | 0.13 | 4.002 |
+
+reltol 1e-2 takes 37% of the iterations off for a shift of 32.5 ps, under a third of the 109 ps allowed, and a 400 ps step limit saves nothing on top of it. Every crossing of every looser setting moved later. The next looser settings pass the bound at ss, but not the march: at sf (1.08 V, -40 C) reltol 2e-2 and trtol 2 with reltol 1e-2 both read word 5 as 1 where it had been written 0, 128 crossings in error, while reltol 3e-3 and 1e-2 (run R9's rows 0 to 3) read every word right and agreed within 27.7 ps. reltol 2e-2 read right at tt, ff and fs (crossings within 35 ps of R9). The march therefore keeps 1e-2, one step from the first setting that misreads.
+
+### mc
+
+Samples at ss, 1.08 V, with the deck's seeds: seed 85 at -40 C (the worst equalize residual of R8, 7.196 mV) and seed 28 at 105 C (the worst access, 4.079 ns), each reproduced to the digit by the deck as it stood, then seeds 1 to 4 at both temperatures for the settings kept in view. The tenths of the margins at the worst figures of R8 are 42 ps of access (against the own 4.5 ns row), 0.28 mV of residual, 31 ps of EQ-to-word-line gap (0.3144 ns), 166 ps of write margin mean and 0.019 of sigma/mean on the read margin. Each shift in the table is the largest of the seeds run: seeds 77, 85 and 28 for gear at 2e-3 and 3e-3 and for the trapezoidal rule at 1e-3 and 2e-3, seeds 85 and 28 for gear with trtol 7, seed 77 alone where marked, and all ten for the rest. The CPU is the mean over the seeds, and over all 201 runs where the bench ran whole.
+
+| Setting | CPU a run (s) | Access shift (ps) | Residual shift (mV) | Gap shift (ps) | Write margin shift (ps) | Whole bench |
+|---|---|---|---|---|---|---|
+| former: gear, reltol 1e-3, trtol 1 | 59 | 0 | 0 | 0 | 0 | 201 of 201 (R8) |
+| gear, reltol 2e-3 | 47 | +7.0 | -0.018 | -3.4 | -3.3 | not run |
+| gear, reltol 3e-3 | 44 | +5.1 | -0.148 | -9.0 | -5.8 | not run |
+| gear, reltol 4e-3 | 34.2 | +22.8 | -0.109 | -13.8 | -12.9 | 201 of 201 |
+| gear, reltol 5e-3 | 32.0 (R9) | +22.6 | -0.155 | -17.4 | -17.2 | 200 of 201, sample 77 at -40 C lost (R9) |
+| gear, reltol 5e-3, vntol 1e-7 | 29 | +11.2 (seed 77 only) | -0.007 | -14.9 | -16.7 | sample 82 at -40 C lost |
+| gear, reltol 1e-3, trtol 7 | 35 | +32.6 | -0.162 | -21.1 | -18.3 | not run |
+| trap, reltol 1e-3 | 42 | +2.2 | +0.033 | +1.3 | +6.2 | not run |
+| trap, reltol 2e-3 | 33 | +7.3 | -0.015 | -6.6 | -7.7 | not run |
+| trap, reltol 3e-3, taken | 28.6 | +19.6 | -0.196 | -13.3 | +11.6 | 201 of 201 |
+| trap, reltol 4e-3 | 27.8 | +23.7 | -0.217 | -19.5 | -9.5 | sample 45 at -40 C lost |
+
+Gear at 5e-3 had passed its ten samples and went into run R9, where one of its 201 runs stopped (`doc/failures.md`). The trapezoidal rule at 3e-3 ran all 201 runs of the bench in `signoff sim signoff/kersa.toml mc --corner ss` on commit 6595029, at 28.6 s a run against 59 s, and its shifts over the ten seeds lie inside their tenths: the access moved by +1.4 to +19.6 ps, the residual by -0.20 to +0.01 mV, the gap by -3.5 to -13.3 ps and the write margin by -8.1 to +11.6 ps. Over the 200 samples its worst access is 4.0804 ns, its worst residual 7.210 mV, its least gap 0.3028 ns and its read margin's sigma/mean 0.0312 at 105 C, against 4.079 ns, 7.196 mV, 0.3144 ns and 0.0288 in R8.
+
+The offset search moves with the tolerance more than any other figure. One sample's decision can lie within numerical noise of its trip point, and the search then ends a step or up to 21 mV away (`doc/failures.md`), so the sense offset's sigma at 105 C read 9.8 mV in R8, 6.4 mV with gear at 4e-3 and 10.9 mV with trap at 3e-3 over the same 100 samples, and its mean -3.7, -1.7 and -4.7 mV. The read margin's rows move by far less than a tenth of their margins with it. The read at 1.0 V and 27 C (nominal, gear at 5e-3) moved from 4.4888 to 4.5135 ns of access and was correct in both runs. The model bench's transistor read is the mc deck's own.
+
+### Drift, power, standby and reset_write
+
+| Bench | Corner | Setting | Timepoints | CPU (s) | Figures | Tenth of the margin |
+|---|---|---|---|---|---|---|
+| drift | ss | former: reltol 1e-3 | 27,373 | 838 | level 0.389952 VDD, gap 0.353104 ns | 0.0039 VDD (fs, 0.389), 17.3 ps (ff, 0.173 ns) |
+| drift | ss | reltol 5e-3, taken | 14,529 | 456 | 0.390853, 0.333152 | |
+| drift | ff | former: reltol 1e-3 | 26,894 | 816 | 0.403804, 0.173127 | |
+| drift | ff | reltol 5e-3, taken | 15,746 | 475 | 0.405021, 0.161322 | |
+| power | tt | former: reltol 1e-4, Sparse 1.3 | 11,324 | 1,126 | 343.49 uA | 1.65 uA |
+| power | tt | reltol 1e-3, KLU | 4,963 | 512 | 343.71 uA | |
+| power | tt | reltol 3e-3, KLU, taken | 3,257 | 344 | 344.31 uA | |
+| power | tt | reltol 1e-3, KLU, trtol 7 | 2,231 | 244 | 344.62 uA | |
+| standby | ff | former: reltol 1e-4, Sparse 1.3 | 5,747 | 457 | 3.705496 uA | stretch row, missed |
+| standby | ff | reltol 1e-3, KLU | 3,535 | 239 | 3.705486 uA | |
+| standby | ff | reltol 3e-3, KLU, taken | 2,900 | 187 | 3.705475 uA | |
+| reset_write | tt | former: reltol 1e-3, 100 ps | 7,362 | 331 | highest word line 0.0029899 VDD, disturbance 0.031569 VDD | 0.0097 VDD, 0.0053 VDD (ff, 0.0466) |
+| reset_write | tt | reltol 3e-3, taken | 4,864 | 231 | 0.0029548, 0.031174 | |
+| reset_write | tt | reltol 3e-3, 200 ps | 4,694 | 233 | 0.0029577, 0.031210 | |
+| reset_write | tt | reltol 5e-3 | 4,014 | 199 | 0.0029179, 0.031121 | |
+| reset_write | tt | reltol 3e-3, trtol 7 | 2,303 | 138 | 0.0028155, 0.029090 | |
+| reset_write | ff | former: reltol 1e-3, 100 ps | 7,405 | 351 | 0.0030703, 0.046606 | |
+| reset_write | ff | reltol 3e-3, taken | 4,932 | 243 | 0.0030023, 0.045780 | |
+| reset_write | ff | reltol 5e-3 | 4,073 | 190 | 0.0029444, 0.045769 | |
+
+drift at reltol 5e-3 halves the run. Its gap at ff moves by 11.8 ps of the 17.3 ps allowed, the nearest of the trades taken to its bound, and its level by 0.0012 VDD. The power bench had run at the header's 1e-4, four times tighter than any other bench; KLU with 3e-3 takes 69% off for 0.82 uA, half of what is allowed. reset_write keeps 3e-3: 5e-3 would save about 45 s a run, too little for the risk of a lost run that the mc showed at that tolerance. A 200 ps step limit saves nothing on reset_write, whose steps come from the routed sequencer's 400 MHz edges. The trtol 7 runs saved the most in every bench and moved the figures most, so none was taken.
+
+### Model bench
+
+The block runs of the model bench (control, decoder, sense and write) stepped at most 5 ps; at 10 ps they take about 25 s off each of its ten runs in CI (five corners and five for the planted model fault). The model's figures at each corner, from R9's model bench (5 ps) against a run at 10 ps with the mc deck at gear 4e-3 (commit 6595029 with the step edited):
+
+| Corner | Model access (ns) | Model SE fall to DOUT (ns) | Model write margin (ns) | Model read energy (pJ) |
+|---|---|---|---|---|
+| tt | 3.3257 / 3.3260 | 0.9743 / 0.9748 | 2.1203 / 2.1204 | 4.4632 / 4.4682 |
+| ss | 3.9597 / 3.9594 | 1.4970 / 1.4976 | 1.7983 / 1.7990 | 3.1588 / 3.1584 |
+| ff | 2.3020 / 2.3033 | 0.7066 / 0.7073 | 2.9302 / 2.9314 | 6.2602 / 6.2386 |
+| sf | 3.6378 / 3.6378 | 1.2322 / 1.2330 | 1.9419 / 1.9421 | 3.3977 / 3.3957 |
+| fs | 3.6488 / 3.6487 | 1.2355 / 1.2358 | 1.9293 / 1.9294 | 3.6149 / 3.5997 |
+
+No time moves by more than 1.3 ps, a fortieth of the tenth of model_access_margin's 0.54 ns margin, and the planted model fault's catch margin of 0.146 ns is left as it was.
+
+### Not run
+
+The trades ran at one or two corners each, as listed; the march ran rows 0 to 3 only, and the mc its ten seeds and, for the settings marked, the whole bench. No trade was checked against a 5 ps run; the march and the drift setting rest on the earlier trades' references for the former settings. The rnm, logic and flow benches were not traded.
 
 ## Whole CI
 
@@ -219,13 +306,67 @@ Run R6 (commit 9905f7e), the same command after the model bench took its control
 
 A first run of the same commit, in a clone folder made by `mktemp` (`/tmp/ci.pcJ1`), was stopped after 69 minutes: with capitals in the path, ngspice lowercased the sequencer's image and vector paths, and the march runs hung (`doc/failures.md`). It made no figures.
 
-### Run R7, the last
+### Run R7
 
 Run R7 (commit 7b5a23f) ran the same command in a clone folder with capitals, `/tmp/Kersa.R7`, after the benches moved to the CLK4 pin and the routed sequencer. It took 85 minutes for `make test` and 598.7 minutes of user and 2.2 of system time, 601 core minutes, on a quiet machine. Sign-off's spec group took 4,695 s and its faults group 334 s; `make all` now runs the stock flow once for the routed netlist, about a minute. Against R6 the run gained the reset_write bench at five corners (about 6 minutes a run on one core, with the routed sequencer on transistors), and the power and standby benches simulate the routed netlist; the march at sf and fs, the power bench and the last reset_write run were the last to end. The whole run is over R6's 59 minutes and the 30-minute aim, within CI's 120 (ci_time in the pending list). Which benches to trade was not measured in this landing.
 
 ### Run R8
 
 Run R8 (commit afb3b8c), the same command in `/tmp/Kersa.R8` after the model's default parameters and one row on a flag that reset_write already printed, took 80 minutes for `make test` and 560.7 minutes of user and 1.9 of system time, 563 core minutes, on a quiet machine, and gave every figure of R7 to the last digit.
+
+### Runs R9 and R10
+
+Run R9 (commit 979e128) ran `bash .ci/run` with an empty HOME in `/tmp/Kersa.R9` with the first trades: the march at reltol 1e-2, mc and drift at 5e-3, reset_write at 3e-3 and power and standby at 1e-3 on KLU. `make test` took 54 minutes and 390.7 minutes of user and 2.0 of system time, 392.6 core minutes. The slice signed off, and every row of `signoff/kersa.toml` but the mc rows was met with its planted faults caught, but mc sample 77 at -40 C stopped on a time-step collapse (`doc/failures.md`), so the run ended in SIGNOFF FAIL. ngspice's "Total analysis time", which R9's decks printed, turned out to be wall time, so every ngspice run now prints its own CPU seconds from `/proc` instead.
+
+Run R10 (commit a5b46bb), with mc on the trapezoidal rule at 3e-3, power and standby at 3e-3 and the model's block runs at 10 ps, took 51 minutes and 381.4 minutes of user and 2.1 of system time, 383.5 core minutes. Every row but the march's was met, and the planted faults were caught. The march runs all finished, but the CPU line that each run's shell printed at its end landed inside one of ngspice's block-buffered figure lines, so the march bench found no sample s27_3 and gave no value. The march and model benches now run ngspice line-buffered, as sign-off runs its decks.
+
+### Run R11, the last
+
+Run R11 (commit 2e4fd96) ran the same command in `/tmp/Kersa.R11`. It ran `make test`: 180 tcltest tests passed, and both configurations ended in SIGNOFF PASS, `signoff/kersa.toml` with 39 of 39 rows and its three planted faults caught; the one stretch row still missed gates nothing. `make test` took 55 minutes and 400.7 minutes of user and 2.3 of system time, 402.9 core minutes, on a quiet machine.
+
+Each bench's CPU in R11, from the CPU line of every ngspice run (`tclsh scripts/bench_cpu.tcl build/signoff/kersa signoff/kersa.toml`, its table as printed). The longest run is the wall time of one run, from its command line's file to its log's, under CI's own load, against the bench's time-out; every time-out is at least four times the longest run of R10 or R11.
+
+| Bench | Runs | ngspice CPU (min) | Share | Longest run (min) | Limit (min) | Longest over limit |
+|---|---|---|---|---|---|---|
+| drift | 5 | 43.8 | 11.0% | 20.8 | 90 | 0.23 |
+| flow | 1 | none printed | - | 2.0 | 10 | 0.20 |
+| logic | 1 | none printed | - | 0.0 | 5 | 0.00 |
+| march | 5 | 194.8 | 49.0% | 22.5 | 90 | 0.25 |
+| mc | 201 | 103.4 | 26.0% | 1.3 | 10 | 0.13 |
+| model | 5 | 6.7 | 1.7% | 2.7 | 20 | 0.13 |
+| power | 1 | 6.2 | 1.5% | 12.5 | 60 | 0.21 |
+| reset_write | 5 | 22.7 | 5.7% | 8.2 | 30 | 0.27 |
+| rnm | 500 | 3.7 | 0.9% | 0.0 | 2 | 0.01 |
+| standby | 1 | 3.3 | 0.8% | 6.9 | 40 | 0.17 |
+| rnm, fault cell_min_pullup | 500 | 4.9 | 1.2% | 0.0 | 2 | 0.01 |
+| model, fault nor_stack_width | 5 | 7.8 | 2.0% | 1.7 | 20 | 0.09 |
+| logic, fault seq_standby_eq | 1 | none printed | - | 0.0 | 5 | 0.00 |
+
+The ngspice runs took 397.5 core minutes of the run's 402.9; the rest is the build, the stock flow twice, Icarus, Magic, KLayout, netgen, the measurement scripts and sign-off itself. The march at five corners is half of the CPU and the 201 mc runs a quarter. Against R8 the run took 25 minutes and 160 core minutes less, but 2.9 core minutes over the 400 it is held to; R10, with the same figures, took 383.5. Its figures against R8's, each the worst over its points, with the tenth of R8's margin that a trade may take:
+
+| Row | R8 | R11 | Shift | Tenth of R8's margin |
+|---|---|---|---|---|
+| read_margin (sigma/mean) | 0.028766 | 0.03116 | +0.0024 | 0.019 |
+| read_margin_mean | 429.31 mV | 428.16 mV | -1.15 mV | 43 mV |
+| access_time, access_time_margin | 4.079 ns | 4.0804 ns | +1.4 ps | 42 ps |
+| write_margin (sigma/mean) | 0.012468 | 0.01295 | +0.0005 | 0.021 |
+| write_margin_mean | 1.6633 ns | 1.6646 ns | +1.3 ps | 166 ps |
+| read_margin_one (sigma/mean) | 0.028824 | 0.029998 | +0.0012 | 0.019 |
+| read_margin_one_mean | 428.43 mV | 429.46 mV | +1.0 mV | 43 mV |
+| equalize_residual | 7.196 mV | 7.2098 mV | +0.014 mV | 0.28 mV |
+| eq_wl_gap_access | 0.3144 ns | 0.30275 ns | -11.7 ps | 31 ps |
+| equalized_level | 0.38926 VDD | 0.38975 VDD | +0.0005 VDD | 0.0039 VDD |
+| eq_wl_gap | 0.17313 ns | 0.16132 ns | -11.8 ps | 17.3 ps |
+| supply_current, supply_current_margin | 343.49 uA | 344.31 uA | +0.82 uA | 1.65 uA |
+| standby_current (stretch) | 3.7055 uA | 3.7055 uA | 0 | - |
+| reset_wl_max | 0.0033682 VDD | 0.0033564 VDD | -0.00001 VDD | 0.0097 VDD |
+| reset_cell_disturb | 0.046606 VDD | 0.04578 VDD | -0.0008 VDD | 0.0053 VDD |
+| model_access | 0.34 % | 0.247 % | -0.09 % | 0.97 % |
+| model_se_to_dout | 1.476 % | 0.977 % | -0.50 % | 0.85 % |
+| model_access_limit, model_access_margin | 3.9597 ns | 3.9594 ns | -0.3 ps | 54 ps |
+| march_typical, march | 512 bits | 512 bits at each corner | - | - |
+
+The rows that no trade touched (read_noise_margin, the logic, flow and slice rows) read as in R8 to the last digit.
 
 ### Figures of the runs before R7
 
