@@ -324,7 +324,7 @@ Run R10 (commit a5b46bb), with mc on the trapezoidal rule at 3e-3, power and sta
 
 Run R11 (commit 2e4fd96) ran the same command in `/tmp/Kersa.R11`. It ran `make test`: 180 tcltest tests passed, and both configurations ended in SIGNOFF PASS, `signoff/kersa.toml` with 39 of 39 rows and its three planted faults caught; the one stretch row still missed gates nothing. `make test` took 55 minutes and 400.7 minutes of user and 2.3 of system time, 402.9 core minutes, on a quiet machine.
 
-Each bench's CPU in R11, from the CPU line of every ngspice run (`tclsh scripts/bench_cpu.tcl build/signoff/kersa signoff/kersa.toml`, its table as printed). The longest run is the wall time of one run, from its command line's file to its log's, under CI's own load, against the bench's time-out; every time-out is at least four times the longest run of R10 or R11.
+Each bench's CPU in R11, from the CPU line of every ngspice run (`tclsh scripts/bench_cpu.tcl build/signoff/kersa signoff/kersa.toml`, its table as printed). The longest run is the wall time of one run, from its command line's file to its log's, under CI's own load, against the bench's time-out; every time-out is at least 3.6 times the longest run of R10 or R11 (reset_write, 8.2 of 30 minutes in R11).
 
 | Bench | Runs | ngspice CPU (min) | Share | Longest run (min) | Limit (min) | Longest over limit |
 |---|---|---|---|---|---|---|
