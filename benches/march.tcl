@@ -71,10 +71,10 @@ proc deck {folder group rows end reads} {
   foreach block {kersa_harness kersa_ctrl kersa_rowdec kersa_dhold kersa_array kersa_macro} {
     lappend lines ".include $root/spice/$block.sp"
   }
-  # A functional run: the relative tolerance, the 200 ps step limit and the
-  # KLU solver are traded against tighter runs of this deck at DOUT's
-  # crossings and samples (see the benchmark notes).
-  lappend lines ".options trtol=1 reltol=1e-2 klu" ""
+  # A functional run: the trapezoidal rule, the relative tolerance, the 200 ps
+  # step limit and the KLU solver are traded against tighter runs of this
+  # deck at DOUT's crossings and samples (see the benchmark notes).
+  lappend lines ".options trtol=1 reltol=7e-3 method=trap klu" ""
   lappend lines "vdd vdd 0 $vdd" "vhalf half 0 [expr {$vdd / 2.0}]" "rref half vref 5k"
   lappend lines "Xseq vdd 0 eqi wlen sei saeni olei weni ra0 ra1 ra2 ra3 ca0 ca1 d0 d1 d2 d3 kersa_harness"
   lappend lines "+ supply=$vdd vectors=\"march.vec\" image=\"kersa_seq.vvp\""

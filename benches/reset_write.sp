@@ -3,9 +3,9 @@
 * vdd comes from the sign-off header of each corner
 .csparam vdd={vdd}
 
-* A relative tolerance of 3e-3 and the KLU solver; the benchmark notes compare
-* the run with a tighter one.
-.option reltol=3e-3 klu
+* The trapezoidal rule at a relative tolerance of 3e-3 on the KLU solver; the
+* benchmark notes compare the run with a tighter one on gear.
+.option reltol=3e-3 method=trap klu
 
 .include $ROOT/build/routed/kersa_seq_routed.spice
 .include $ROOT/spice/kersa_ctrl.sp
