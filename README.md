@@ -62,7 +62,7 @@ The word line rises only once EQ has fallen. kersa_ctrl drives WLEN as a NOR of 
 
 ## Results
 
-Figures from CI run R11, described under the table, one run each unless the row names samples. Every clock-referenced figure counts from the CLK4 pin, and the supply current includes the routed sequencer with its clock tree. Where a row holds at several corners, temperatures or samples, the figure is the worst and the brackets give the range. The netlist column says what was simulated: "extracted slice" means the bench simulated the Magic extraction of the drawn slice (every such bench printed slice_extracted, 1), with the rest of the macro from its schematic; sign-off's own status words say "on the schematic" for these as well, because the other cells have no layout.
+Figures from CI run R12, described under the table, one run each unless the row names samples. Every clock-referenced figure counts from the CLK4 pin, and the supply current includes the routed sequencer with its clock tree. Where a row holds at several corners, temperatures or samples, the figure is the worst and the brackets give the range. The netlist column says what was simulated: "extracted slice" means the bench simulated the Magic extraction of the drawn slice (every such bench printed slice_extracted, 1), with the rest of the macro from its schematic; sign-off's own status words say "on the schematic" for these as well, because the other cells have no layout.
 
 | Row | Limit | Figure | Conditions | Netlist | Status |
 |---|---|---|---|---|---|
@@ -94,14 +94,14 @@ Figures from CI run R11, described under the table, one run each unless the row 
 | equalize_residual | max 10 mV | 7.2098 mV (1.8702 to 7.2098) | ss temp=-40 sample 85 | extracted slice | met |
 | eq_wl_gap | min 0 ns | 0.16132 ns (0.16132 to 0.33315) | ff, the least of five corners, over 101 reads | extracted slice | met |
 | eq_wl_gap_access | min 0 ns | 0.30275 ns (0.30275 to 0.34424) | ss temp=-40 sample 28 | extracted slice | met |
-| reset_wl_max | max 0.1 VDD | 0.0033564 VDD (0.002846 to 0.0033564) | sf, the worst of five corners, four cut writes each | routed sequencer, schematic macro blocks, extracted slice | met |
-| reset_cell_disturb | max 0.1 VDD | 0.04578 VDD (0.031174 to 0.04578) | ff | same | met |
+| reset_wl_max | max 0.1 VDD | 0.0033234 VDD (0.0028867 to 0.0033234) | sf, the worst of five corners, four cut writes each | routed sequencer, schematic macro blocks, extracted slice | met |
+| reset_cell_disturb | max 0.1 VDD | 0.046046 VDD (0.031447 to 0.046046) | ff | same | met |
 | written_cell_rail | min 1 flag | 1 at every corner | all five corners | same | met |
 | reset_write_ran | min 1 flag | 1 at every corner | the written row's word line opened in every run | same | met |
 | slice_extracted_mc, _drift, _march, _power, _standby, _model | min 1 flag | 1 in every run | every run of each bench | extracted slice | met |
 | slice: equalize_residual, write_swing | max 10 mV, min 0.9 VDD | 3.1173 mV, 0.99978 VDD | the slice bench at tt, ss and ff | extracted slice alone | met |
 
-R11 is `bash .ci/run` with an empty HOME on a clean clone of commit 2e4fd96 ("March and model benches run ngspice line-buffered, ..."), in the folder `/tmp/Kersa.R11`, whose name has capitals, on 2026-12-26 on this machine. It ran `make test`: 180 tcltest tests passed; `signoff run signoff/slice.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, the slice's rows, and the planted layout fault latch_sn_via caught); and `signoff run signoff/kersa.toml` made every figure above, 39 of 39 rows, and ended in SIGNOFF PASS with its three planted faults caught: cell_min_pullup by read_noise_margin, nor_stack_width by model_access_margin (4.6451 ns at ss against 4.5, a catch margin of 0.145 ns) and seq_standby_eq by logic_bench (2469 failures). The one stretch row still missed gates nothing. `make test` took 55 minutes and 402.9 core minutes, 2.9 over the 400 that CI is held to here (R10, with the same figures, took 51 and 383.5), against 80 minutes and 563 core minutes for R8, the last run before the benches' tolerances were traded. Each trade and each figure's shift from R8, inside a tenth of its margin, is in `doc/benchmark.md`, with the CPU of each bench.
+R12 is `bash .ci/run` with an empty HOME on a clean clone of commit 0e11fc2 ("March on the trapezoidal rule at reltol 7e-3, ..."), in the folder `/tmp/Kersa.R12`, whose name has capitals, on 2026-12-26 on this machine. It ran `make test`: 180 tcltest tests passed; `signoff run signoff/slice.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, the slice's rows, and the planted layout fault latch_sn_via caught); and `signoff run signoff/kersa.toml` made every figure above, 39 of 39 rows, and ended in SIGNOFF PASS with its three planted faults caught: cell_min_pullup by read_noise_margin, nor_stack_width by model_access_margin (4.6451 ns at ss against 4.5, a catch margin of 0.145 ns) and seq_standby_eq by logic_bench (2469 failures). The one stretch row still missed gates nothing. `make test` took 42 minutes and 310.0 core minutes, inside the 75 minutes and 400 core minutes that CI is held to here, against 55 and 402.9 for R11 and 80 and 563 for R8, the last run before the benches' tolerances were traded. Most of the drop from R11 is the machine's speed on the day rather than the last trades: mc, which no trade since R11 touched, took 78.4 core minutes against 103.4. Every figure is R11's to the last digit except the two reset_write rows, and each figure's shift from R8 lies inside a tenth of its margin; the trades, the shifts and the CPU of each bench are in `doc/benchmark.md`.
 
 The drift bench prints the equalized level before the first read and after the 100th beside the row's figure: 0.472 and 0.393 VDD at tt, 0.485 and 0.391 at ss, 0.471 and 0.405 at ff, 0.491 and 0.394 at sf, and 0.459 and 0.395 at fs.
 
@@ -111,7 +111,7 @@ The DOUT plot of the march at typical (run R7, rows 0 to 3, extracted slice, `ma
 
 ## Against the plan's budgets
 
-The plan's read budget at ss, 1.08 V, over the 100 samples of each temperature of run R11 (extracted slice), and its other budgets, from R11 as well.
+The plan's read budget at ss, 1.08 V, over the 100 samples of each temperature of run R12 (extracted slice), and its other budgets, from R12 as well.
 
 | Term | Budget | Figure | Status |
 |---|---|---|---|
@@ -129,9 +129,9 @@ The plan's read budget at ss, 1.08 V, over the 100 samples of each temperature o
 | Supply current, tt, macro | <= 200 uA | 214.5 uA | missed |
 | Supply current, tt, sequencer with its tree and output buffers | <= 150 uA | 129.9 uA (cells and buffers 110.5, tree 19.3) | met |
 | Standby, ff, 1.32 V, 105 C | <= 1 uA (stretch) | 3.71 uA | missed |
-| CPU | whole CI about 65 minutes on 8 cores, and here at most 75 minutes and 400 core minutes | 55 minutes for `make test` in R11, 402.9 core minutes (383.5 in R10) | minutes met, core minutes missed by 2.9 |
+| CPU | whole CI about 65 minutes on 8 cores, and here at most 75 minutes and 400 core minutes | 42 minutes for `make test` in R12, 310.0 core minutes (R11: 55 minutes, 402.9 core minutes) | met; over the 30-minute aim of CI (`signoff/pending`) |
 
-The write flip is 2.5 ns less the write margin. The equalized level misses the plan's band because every read at ss takes the low bitline of all 16 columns to ground, and the charge that EQ's fall injects and VREF's droop through 5 kOhm are not all returned within the equalize. The macro's current is mostly in its control drivers, which charge the gates and wires of four slices and sixteen equalizers every cycle, and about 7 uA of it in the hold latches (`doc/failures.md`). The sense offset's figures move with the simulator's tolerance, because the offset search cannot recover from a decision taken within numerical noise of its trip point (`doc/failures.md`): at 105 C its mean read -1.8 mV in R6, -3.7 mV in R7 and -4.7 mV in R11, and its sigma 9.8 mV in R7 and 10.9 mV in R11.
+The write flip is 2.5 ns less the write margin. The equalized level misses the plan's band because every read at ss takes the low bitline of all 16 columns to ground, and the charge that EQ's fall injects and VREF's droop through 5 kOhm are not all returned within the equalize. The macro's current is mostly in its control drivers, which charge the gates and wires of four slices and sixteen equalizers every cycle, and about 7 uA of it in the hold latches (`doc/failures.md`). The sense offset's figures move with the simulator's tolerance, because the offset search cannot recover from a decision taken within numerical noise of its trip point (`doc/failures.md`): at 105 C its mean read -1.8 mV in R6, -3.7 mV in R7 and -4.7 mV in R11 and R12, and its sigma 9.8 mV in R7 and 10.9 mV in R11 and R12.
 
 ## Layout
 
@@ -170,7 +170,7 @@ make test    # what CI runs: build, tcltest tests, signoff run on signoff/slice.
 
 Both commands first run `scripts/packages.sh`, which installs the Debian packages tcl, make, patch, git, mawk and gnuplot-nox where they are missing, as root or through sudo.
 
-`make sim` runs the march at tt, four ngspice runs of 672.5 ns side by side on the whole macro's transistors. It says so when it starts and prints each run's simulated time every 30 s, so a slow run can be told from a stuck one. It took about 13 minutes on this machine's 8 cores before the march's tolerance was traded for CI run R9 (`doc/benchmark.md`), and each of its runs now takes about 37% fewer Newton iterations; it was not timed again. DOUT is plotted with gnuplot into `build/sim/march_dout.png`.
+`make sim` runs the march at tt, four ngspice runs of 672.5 ns side by side on the whole macro's transistors. It says so when it starts and prints each run's simulated time every 30 s, so a slow run can be told from a stuck one. It took about 13 minutes on this machine's 8 cores before the march's tolerance was traded for CI runs R9 and R12 (`doc/benchmark.md`), and each of its runs now takes about 44% less CPU (rows 0 to 3 at ss, 462 s against 824); it was not timed again. DOUT is plotted with gnuplot into `build/sim/march_dout.png`.
 
 `make` builds the xschem netlists with the kit's xschemrc, the array netlist (typed out by `scripts/gen_array.tcl`, committed beside it), the Icarus image of the sequencer for ngspice's d_cosim (with the kit's Verilog cell models, for its clock gate), its Yosys netlist on sg13g2_stdcell with a SPICE wrapper, the routed sequencer (`make routed`, one run of the stock flow into `build/routed/`, converted by the same script with each net's wire capacitance from the flow's SPEF and the clock tree on a supply of its own, for the power and standby benches), and the drawn slice (`make layout`, Magic with the kit's magicrc, into `build/layout/`). The tools needed are ngspice with XSPICE and OSDI, xschem, Icarus Verilog, Yosys, Magic, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, tclsh with tcltest, gnuplot (Debian's gnuplot-nox, which the package step installs), and `signoff`; sign-off runs the kit's KLayout DRC deck and netgen itself.
 

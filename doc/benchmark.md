@@ -172,7 +172,7 @@ Rows 0 to 3 at ss (1.08 V, -40 C), the whole run of 672.5 ns. The figures are DO
 |---|---|---|---|---|---|---|
 | former: reltol 3e-3, 200 ps, trtol 1 | 11,265 | 55,976 | 824 | 0 | 0 | 3.911 |
 | reltol 5e-3 | 9,244 | 44,872 | 643 | 15.5 | 0.04 | 3.923 |
-| reltol 1e-2, taken | 7,217 | 35,255 | 508 | 32.5 | 0.05 | 3.939 |
+| reltol 1e-2, taken for R9 to R11 | 7,217 | 35,255 | 508 | 32.5 | 0.05 | 3.939 |
 | reltol 1e-2, 400 ps | 6,518 | 33,532 | 507 | 47.2 | 0.08 | 3.952 |
 | reltol 2e-2 | 5,773 | 29,457 | 447 | 78.1 | 0.11 | 3.972 |
 | reltol 3e-3, trtol 7 | 5,755 | 31,443 | 485 | 80.4 | 0.11 | 3.973 |
@@ -219,12 +219,12 @@ The offset search moves with the tolerance more than any other figure. One sampl
 | standby | ff | reltol 1e-3, KLU | 3,535 | 239 | 3.705486 uA | |
 | standby | ff | reltol 3e-3, KLU, taken | 2,900 | 187 | 3.705475 uA | |
 | reset_write | tt | former: reltol 1e-3, 100 ps | 7,362 | 331 | highest word line 0.0029899 VDD, disturbance 0.031569 VDD | 0.0097 VDD, 0.0053 VDD (ff, 0.0466) |
-| reset_write | tt | reltol 3e-3, taken | 4,864 | 231 | 0.0029548, 0.031174 | |
+| reset_write | tt | reltol 3e-3, taken for R9 to R11 | 4,864 | 231 | 0.0029548, 0.031174 | |
 | reset_write | tt | reltol 3e-3, 200 ps | 4,694 | 233 | 0.0029577, 0.031210 | |
 | reset_write | tt | reltol 5e-3 | 4,014 | 199 | 0.0029179, 0.031121 | |
 | reset_write | tt | reltol 3e-3, trtol 7 | 2,303 | 138 | 0.0028155, 0.029090 | |
 | reset_write | ff | former: reltol 1e-3, 100 ps | 7,405 | 351 | 0.0030703, 0.046606 | |
-| reset_write | ff | reltol 3e-3, taken | 4,932 | 243 | 0.0030023, 0.045780 | |
+| reset_write | ff | reltol 3e-3, taken for R9 to R11 | 4,932 | 243 | 0.0030023, 0.045780 | |
 | reset_write | ff | reltol 5e-3 | 4,073 | 190 | 0.0029444, 0.045769 | |
 
 drift at reltol 5e-3 halves the run. Its gap at ff moves by 11.8 ps of the 17.3 ps allowed, the nearest of the trades taken to its bound, and its level by 0.0012 VDD. The power bench had run at the header's 1e-4, four times tighter than any other bench; KLU with 3e-3 takes 69% off for 0.82 uA, half of what is allowed. reset_write keeps 3e-3: 5e-3 would save about 45 s a run, too little for the risk of a lost run that the mc showed at that tolerance. A 200 ps step limit saves nothing on reset_write, whose steps come from the routed sequencer's 400 MHz edges. The trtol 7 runs saved the most in every bench and moved the figures most, so none was taken.
@@ -246,6 +246,61 @@ No time moves by more than 1.3 ps, a fortieth of the tenth of model_access_margi
 ### Not run
 
 The trades ran at one or two corners each, as listed; the march ran rows 0 to 3 only, and the mc its ten seeds and, for the settings marked, the whole bench. No trade was checked against a 5 ps run; the march and the drift setting rest on the earlier trades' references for the former settings. The rnm, logic and flow benches were not traded.
+
+## Trades of run R12
+
+R11 took 402.9 core minutes and R10, with the same figures, 383.5, so the run-to-run spread on this machine is about 5% and R11's settings could not hold CI under 400 core minutes. The trapezoidal rule, which took a third off the mc's runs at the same tolerance, was tried on the march, drift and reset_write. Each candidate ran as one option line edited in a copy of a run folder of R11 or of the trades above, under `/work/runs` (not kept), with `ngspice -b` and up to eight runs at a time; the CPU seconds are user time from `/usr/bin/time`. The tenths of the margins are those of the trades of runs R9 and R10.
+
+### March
+
+Rows 0 to 3, the whole run of 672.5 ns, against the runs at gear and reltol 3e-3 of the trades above (ss and sf), DOUT's 20% and 80% crossings and its 5.0 ns samples on all four bits. A tenth of the margin at ss is 109 ps.
+
+| Setting | CPU at ss (s) | Crossing shift at ss (ps) | Latest crossing at ss (ns) | CPU at sf (s) | Crossing shift at sf (ps) | Latest crossing at sf (ns) |
+|---|---|---|---|---|---|---|
+| reference: gear, reltol 3e-3 | 824 | 0 | 3.911 | 892 | 0 | 3.601 |
+| gear, reltol 1e-2, R11's | 508 | 32.5 | 3.939 | - | 27.7 | - |
+| trap, reltol 5e-3 | 541 | 37.2 | 3.937 | 544 | 26.1 | 3.618 |
+| trap, reltol 7e-3, taken | 462 | 41.7 | 3.920 | 467 | 43.4 | 3.606 |
+| trap, reltol 1e-2 | 438 | 70.0 | 3.957 | 440 | 74.9 | 3.653 |
+
+Every run read every word right, and no sample moved by more than 0.15 mV. At tt, ff and fs the trapezoidal rule at 7e-3 ran rows 0 to 3 against R11's own runs of them (gear at 1e-2): the crossings moved by at most 25.9, 22.6 and 23.1 ps, the samples by at most 0.29 mV, every word read right, and the runs took 443, 465 and 415 s beside five others. The setting takes 9% off a march run against gear at 1e-2 for a shift under two fifths of the tenth. The trapezoidal rule at 1e-2 would take 14% off, but its shift at sf is 2.7 times that of gear at 1e-2, nearer the looser settings that misread word 5 there, and it was not taken.
+
+### Drift
+
+| Corner | Setting | Timepoints | CPU (s) | Level (VDD) | Gap (ns) |
+|---|---|---|---|---|---|
+| ss | former: gear, reltol 1e-3 | 27,373 | 838 | 0.389952 | 0.353104 |
+| ss | gear, reltol 5e-3, R11's | 14,529 | 456 | 0.390853 | 0.333152 |
+| ss | trap, reltol 5e-3 | 10,967 | 332 | 0.393963 | 0.327928 |
+| ff | former: gear, reltol 1e-3 | 26,894 | 816 | 0.403804 | 0.173127 |
+| ff | gear, reltol 5e-3, R11's | 15,746 | 475 | 0.405021 | 0.161322 |
+| ff | trap, reltol 5e-3 | 11,849 | 348 | 0.412105 | 0.162078 |
+
+The trapezoidal rule takes a quarter off, but moves the equalized level by 0.0083 VDD at ff against the former setting, twice the tenth of 0.0039 VDD, so drift keeps gear at 5e-3.
+
+### reset_write
+
+| Corner | Setting | CPU (s) | Highest word line (VDD) | Disturbance (VDD) |
+|---|---|---|---|---|
+| tt | former: gear, reltol 1e-3, 100 ps | 331 | 0.0029899 | 0.031569 |
+| tt | gear, reltol 3e-3, R11's | 231 | 0.0029548 | 0.031174 |
+| tt | gear, reltol 5e-3 | 184 | 0.0029179 | 0.031121 |
+| tt | trap, reltol 3e-3, taken | 160 | 0.0029921 | 0.031447 |
+| ff | former: gear, reltol 1e-3, 100 ps | 351 | 0.0030703 | 0.046606 |
+| ff | gear, reltol 3e-3, R11's | 243 | 0.0030023 | 0.045780 |
+| ff | trap, reltol 3e-3, taken | 170 | 0.0030629 | 0.046046 |
+| ss | gear, reltol 3e-3, R11 under CI load | 262 | 0.0029187 | 0.041306 |
+| ss | trap, reltol 3e-3 | 152 | 0.0028969 | 0.041364 |
+| sf | gear, reltol 3e-3, R11 under CI load | 284 | 0.0033564 | 0.032525 |
+| sf | trap, reltol 3e-3 | 152 | 0.0033234 | 0.032024 |
+| fs | gear, reltol 3e-3, R11 under CI load | 262 | 0.0028460 | 0.035122 |
+| fs | trap, reltol 3e-3 | 139 | 0.0028867 | 0.034902 |
+
+The trapezoidal rule at 3e-3 takes 30% off a run at tt and ff, more than gear at 5e-3 does, and lies nearer the former setting than R11's: its largest shift from the former is 0.00056 VDD of disturbance at ff, about a tenth of the tenth of 0.0053 VDD. Every cut write left its cell at a rail and its row open at all five corners.
+
+### Not run
+
+The march trades ran rows 0 to 3 only, and reset_write its five corners once each; the whole march and every other bench ran in R12. No trade was checked against a 5 ps run.
 
 ## Whole CI
 
@@ -320,7 +375,7 @@ Run R9 (commit 979e128) ran `bash .ci/run` with an empty HOME in `/tmp/Kersa.R9`
 
 Run R10 (commit a5b46bb), with mc on the trapezoidal rule at 3e-3, power and standby at 3e-3 and the model's block runs at 10 ps, took 51 minutes and 381.4 minutes of user and 2.1 of system time, 383.5 core minutes. Every row but the march's was met, and the planted faults were caught. The march runs all finished, but the CPU line that each run's shell printed at its end landed inside one of ngspice's block-buffered figure lines, so the march bench found no sample s27_3 and gave no value. The march and model benches now run ngspice line-buffered, as sign-off runs its decks.
 
-### Run R11, the last
+### Run R11
 
 Run R11 (commit 2e4fd96) ran the same command in `/tmp/Kersa.R11`. It ran `make test`: 180 tcltest tests passed, and both configurations ended in SIGNOFF PASS, `signoff/kersa.toml` with 39 of 39 rows and its three planted faults caught; the one stretch row still missed gates nothing. `make test` took 55 minutes and 400.7 minutes of user and 2.3 of system time, 402.9 core minutes, on a quiet machine.
 
@@ -367,6 +422,32 @@ The ngspice runs took 397.5 core minutes of the run's 402.9; the rest is the bui
 | march_typical, march | 512 bits | 512 bits at each corner | - | - |
 
 The rows that no trade touched (read_noise_margin, the logic, flow and slice rows) read as in R8 to the last digit.
+
+### Run R12, the last
+
+Run R12 (commit 0e11fc2) ran the same command in `/tmp/Kersa.R12` with the trades of run R12 above: the march on the trapezoidal rule at reltol 7e-3 and reset_write on the trapezoidal rule at 3e-3. It ran `make test`: 180 tcltest tests passed, and both configurations ended in SIGNOFF PASS, `signoff/kersa.toml` with 39 of 39 rows and its three planted faults caught; the one stretch row still missed gates nothing. `make test` took 42 minutes and 308.3 minutes of user and 1.7 of system time, 310.0 core minutes, on a quiet machine; sign-off's spec group took 2,277 s and its faults group 195 s, against 2,955 and 277 in R11.
+
+Each bench's CPU in R12, as `tclsh scripts/bench_cpu.tcl build/signoff/kersa signoff/kersa.toml` printed it. Every longest run is at most a fifth of its bench's time-out (flow, 2.0 of 10 minutes; march, 17.3 of 90).
+
+| Bench | Runs | ngspice CPU (min) | Share | Longest run (min) | Limit (min) | Longest over limit |
+|---|---|---|---|---|---|---|
+| drift | 5 | 37.8 | 12.4% | 17.1 | 90 | 0.19 |
+| flow | 1 | none printed | - | 2.0 | 10 | 0.20 |
+| logic | 1 | none printed | - | 0.0 | 5 | 0.00 |
+| march | 5 | 150.5 | 49.3% | 17.3 | 90 | 0.19 |
+| mc | 201 | 78.4 | 25.7% | 0.8 | 10 | 0.08 |
+| model | 5 | 5.6 | 1.8% | 2.0 | 20 | 0.10 |
+| power | 1 | 5.1 | 1.7% | 9.0 | 60 | 0.15 |
+| reset_write | 5 | 13.3 | 4.3% | 4.7 | 30 | 0.16 |
+| rnm | 500 | 3.1 | 1.0% | 0.0 | 2 | 0.01 |
+| standby | 1 | 2.9 | 1.0% | 5.3 | 40 | 0.13 |
+| rnm, fault cell_min_pullup | 500 | 3.3 | 1.1% | 0.0 | 2 | 0.01 |
+| model, fault nor_stack_width | 5 | 5.4 | 1.8% | 1.1 | 20 | 0.06 |
+| logic, fault seq_standby_eq | 1 | none printed | - | 0.0 | 5 | 0.00 |
+
+The ngspice runs took 305.4 core minutes of the run's 310.0. Against R11 the run took 13 minutes and 92.9 core minutes less, but most of that is the machine's speed on the day: mc, drift, power and standby, which no trade since R11 touched, took 24%, 14%, 18% and 12% less CPU for the same figures to the last digit, while the trades themselves took about 9% off each march run and 30% off each reset_write run. With R11's bench times less those measured savings (17.5 core minutes of the march and 6.8 of reset_write) the run would have taken about 379 core minutes.
+
+Every figure of R12 is R11's to the last digit except the two reset_write rows. reset_wl_max reads 0.0033234 VDD at sf (0.0033564 in R11, 0.0033682 in R8) and reset_cell_disturb 0.046046 VDD at ff (0.04578 in R11, 0.046606 in R8), shifts from R8 of -0.00004 and -0.00056 VDD against tenths of their margins of 0.0097 and 0.0053 VDD; every cut write left its cell at a rail at every corner. The march read 512 bits at every corner. Over its 20 runs, DOUT's crossings moved by at most 46.4 ps from R11's (sf, rows 12 to 15) and its samples by at most 0.30 mV (tt), and its latest crossing lies 3.9395 ns after the edge at ss, against 3.9392 ns in R11 and a sample at 5.0 ns. The table of R8 against R11 above therefore holds for R12 with those rows changed.
 
 ### Figures of the runs before R7
 

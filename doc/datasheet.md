@@ -2,7 +2,7 @@
 
 KERSA is a 256-bit SRAM macro of 64 words by 4 bits on IHP SG13G2, with its own 6T array, for a low-power microcontroller. It runs at 100 MHz from a 400 MHz phase clock, from 1.08 to 1.32 V over -40 to 105 C, and uses sg13_lv devices only. Its bitlines rest at half VDD: during equalize a complementary pass gate shorts BL to BLB and a weak restore pair ties both to VREF, a half-VDD reference held by a 2.4 pF MIM reservoir over the array. A read moves the low bitline from mid-rail, and a clocked latch senses the split through switches that open before it fires.
 
-Every figure below names the run that made it and says where it comes from: the timed model, the schematic, or the extracted layout of the drawn slice (one output bit's periphery, with the rest of the macro from its schematic). CI run R11 is `bash .ci/run` with an empty HOME on a clean clone of commit 2e4fd96, described under the results table; some figures come from the earlier run R7 and say so.
+Every figure below names the run that made it and says where it comes from: the timed model, the schematic, or the extracted layout of the drawn slice (one output bit's periphery, with the rest of the macro from its schematic). CI run R12 is `bash .ci/run` with an empty HOME on a clean clone of commit 0e11fc2, described under the results table; some figures come from the earlier run R7 and say so.
 
 ## Pins
 
@@ -51,7 +51,7 @@ CLK4 splits every 10 ns access into four 2.5 ns phases, P0 to P3, at its rising 
            access edge ^        ^ 2.5 ns       ^ 5.0 ns
 ```
 
-A read's word line opens in P0 once EQ has fallen. The addressed cell takes its low bitline toward ground, and SE's fall at the end of P0 isolates the split on the sense latch. LE then fires the latch, OLE opens the output latch, and DOUT follows. Times of a read at each corner, from the access edge at the CLK4 pin, in the model bench of run R11 (extracted slice, nominal; the transistor read of the same bench in brackets). The WL, SE and LE columns are R7's, whose block runs stepped 5 ps; at the 10 ps of R11 the model's times moved by 1.3 ps at most. The model bench puts the sequencer's windows out 0.85 ns after the falling edge, the flow's slow bound, at every corner but ff, where it takes 0.15 ns, under the flow's earliest window at its fast corner, so the ff row gives the earliest DOUT that a user's capturing register sees:
+A read's word line opens in P0 once EQ has fallen. The addressed cell takes its low bitline toward ground, and SE's fall at the end of P0 isolates the split on the sense latch. LE then fires the latch, OLE opens the output latch, and DOUT follows. Times of a read at each corner, from the access edge at the CLK4 pin, in the model bench of run R12 (extracted slice, nominal; the transistor read of the same bench in brackets). The WL, SE and LE columns are R7's, whose block runs stepped 5 ps; at the 10 ps of R12 the model's times moved by 1.3 ps at most. The model bench puts the sequencer's windows out 0.85 ns after the falling edge, the flow's slow bound, at every corner but ff, where it takes 0.15 ns, under the flow's earliest window at its fast corner, so the ff row gives the earliest DOUT that a user's capturing register sees:
 
 | Corner | WL at 50% (ns) | SE line falls (ns) | LE rises (ns) | DOUT valid, model (transistors) (ns) | DOUT valid, earlier read, transistors (ns) | SE fall to DOUT, model (transistors) (ns) | Write margin, model (ns) |
 |---|---|---|---|---|---|---|---|
@@ -63,9 +63,9 @@ A read's word line opens in P0 once EQ has fallen. The addressed cell takes its 
 
 DOUT is valid where it crosses 20% of VDD for a 0 and 80% for a 1, the slower of a read of 0 and a read of 1, each after opposite data; the earlier-read column is the earlier of the two reads' crossings, with DOUT loaded by a kit flip-flop's D input and 10 fF. At ff the word line opens 0.6 ns before the access edge, as the windows come early there, on an address registered 2.5 ns before it. The model (`model/kersa_macro.sv`) takes its delays, the cell's read current, the column's capacitance, the latch's regeneration and each block's supply charge from block runs at the corner, in the model bench (`benches/model.tcl`), and the transistor read beside it is the mc bench's path without mismatch. Their access times agree within 0.25% at every corner and their delays from SE's fall to DOUT within 1.0%. The access time in the mismatch samples of the mc bench, over 100 samples at each temperature, is in the results table.
 
-The whole macro draws 344.3 uA at tt under alternating reads and writes (power bench, R11), 4.13 pJ an access at 1.2 V and 100 MHz, with the routed sequencer and its clock tree. The model's energy of a read and of a write (4.47 and 3.75 pJ at tt in R11) is not yet a figure to use: its control run counts the twelve equalizers outside the slice and the row decoder twice and leaves out the sequencer's cells (`signoff/pending`).
+The whole macro draws 344.3 uA at tt under alternating reads and writes (power bench, R12), 4.13 pJ an access at 1.2 V and 100 MHz, with the routed sequencer and its clock tree. The model's energy of a read and of a write (4.47 and 3.75 pJ at tt in R12) is not yet a figure to use: its control run counts the twelve equalizers outside the slice and the row decoder twice and leaves out the sequencer's cells (`signoff/pending`).
 
-A write holds the word line and the write driver through P0 and P1. The cell flips 0.38 ns after the access edge at tt (model) and 0.74 to 0.84 ns after it on average at ss (mc bench, R11, 100 samples at each temperature), well inside the 2.5 ns that the write margin row counts to.
+A write holds the word line and the write driver through P0 and P1. The cell flips 0.38 ns after the access edge at tt (model) and 0.74 to 0.84 ns after it on average at ss (mc bench, R12, 100 samples at each temperature), well inside the 2.5 ns that the write margin row counts to.
 
 Every time here counts from the CLK4 pin. The routed sequencer puts its windows out 0.763 ns after CLK4's falling edge at most, at the flow's slow corner with the 5% derate, and the flow holds them to 0.85 ns, the delay at which the benches' co-simulated sequencer puts them out at every corner (at 1.0 V, 0.90 ns from a transistor run of the routed netlist). RA, CA and D settle 1.2 ns after the rising edge that opens P3 at most, at the flow's slow corner, and the word line opens about 2.5 ns after that edge.
 
@@ -101,11 +101,11 @@ CLK4 may stop, high or low, once a command with CE low has been registered at th
 
 ## Reset and power-up
 
-The sequencer resets asynchronously: RST_N low holds EQ on, every other window off and the command registers empty, and it parks the phase count in P3. After the release the first rising edge registers the next command, and the access edge follows once the count has moved into P0; CYC marks it. The macro itself has no reset. Nothing clears the output latch, so **DOUT is undefined after power-up and after a reset until the first complete read** that follows it. A reset that cuts a write before the cell flips leaves that word undefined until it is written again. The macro holds its row while WLEN is high and its column and data while WEN is high, so the cleared address and data reach the decoder and the write driver only after the word line and the driver have closed. The reset_write bench of run R11 cuts a write in P0 and in P1, 0.6 ns after and 0.1 ns before a CLK4 edge, with the routed sequencer on transistors, at every corner: the unaddressed word lines rose at most 0.0034 VDD, no unaddressed cell moved more than 0.046 VDD from its rail, and every cut write left its cell at a rail. The reset test of run R11 (Icarus, with the model on its default parameters) asserts RST_N in each phase of a read, of a write and of standby and found no unknown sequencer output after reset and no unknown DOUT after the first complete read.
+The sequencer resets asynchronously: RST_N low holds EQ on, every other window off and the command registers empty, and it parks the phase count in P3. After the release the first rising edge registers the next command, and the access edge follows once the count has moved into P0; CYC marks it. The macro itself has no reset. Nothing clears the output latch, so **DOUT is undefined after power-up and after a reset until the first complete read** that follows it. A reset that cuts a write before the cell flips leaves that word undefined until it is written again. The macro holds its row while WLEN is high and its column and data while WEN is high, so the cleared address and data reach the decoder and the write driver only after the word line and the driver have closed. The reset_write bench of run R12 cuts a write in P0 and in P1, 0.6 ns after and 0.1 ns before a CLK4 edge, with the routed sequencer on transistors, at every corner: the unaddressed word lines rose at most 0.0034 VDD, no unaddressed cell moved more than 0.0461 VDD from its rail, and every cut write left its cell at a rail. The reset test of run R12 (Icarus, with the model on its default parameters) asserts RST_N in each phase of a read, of a write and of standby and found no unknown sequencer output after reset and no unknown DOUT after the first complete read.
 
 ## Results
 
-CI run R11, from sign-off's table of that run (`spec/table.md`). The netlist column says what was simulated: "extracted slice" means that the bench simulated the Magic extraction of the drawn slice (it printed slice_extracted, 1), with the rest of the macro from its schematic. Sign-off's own status words say "on the schematic" for these as well, because the other cells have no layout. Where a row holds at several points the worst figure is given, with the range in brackets.
+CI run R12, from sign-off's table of that run (`spec/table.md`). The netlist column says what was simulated: "extracted slice" means that the bench simulated the Magic extraction of the drawn slice (it printed slice_extracted, 1), with the rest of the macro from its schematic. Sign-off's own status words say "on the schematic" for these as well, because the other cells have no layout. Where a row holds at several points the worst figure is given, with the range in brackets.
 
 | Row | Limit | Figure | Conditions | Netlist | Status |
 |---|---|---|---|---|---|
@@ -137,26 +137,26 @@ CI run R11, from sign-off's table of that run (`spec/table.md`). The netlist col
 | equalize_residual | max 10 mV | 7.2098 mV (1.8702 to 7.2098) | ss temp=-40 sample 85 | extracted slice | met |
 | eq_wl_gap | min 0 ns | 0.16132 ns (0.16132 to 0.33315) | ff, the least of five corners, over 101 reads | extracted slice | met |
 | eq_wl_gap_access | min 0 ns | 0.30275 ns (0.30275 to 0.34424) | ss temp=-40 sample 28 | extracted slice | met |
-| reset_wl_max | max 0.1 VDD | 0.0033564 VDD (0.002846 to 0.0033564) | sf, the worst of five corners, four cut writes each | routed sequencer, schematic macro blocks, extracted slice | met |
-| reset_cell_disturb | max 0.1 VDD | 0.04578 VDD (0.031174 to 0.04578) | ff | same | met |
+| reset_wl_max | max 0.1 VDD | 0.0033234 VDD (0.0028867 to 0.0033234) | sf, the worst of five corners, four cut writes each | routed sequencer, schematic macro blocks, extracted slice | met |
+| reset_cell_disturb | max 0.1 VDD | 0.046046 VDD (0.031447 to 0.046046) | ff | same | met |
 | written_cell_rail | min 1 flag | 1 at every corner | all five corners | same | met |
 | slice_extracted_mc, _drift, _march, _power, _standby, _model | min 1 flag | 1 in every run | every run of each bench | extracted slice | met |
 | slice: equalize_residual, write_swing | max 10 mV, min 0.9 VDD | 3.1173 mV, 0.99978 VDD | the slice bench at tt, ss and ff | extracted slice alone | met |
 
 The logic bench and the reset test run the sequencer's RTL with the model on its default parameters, the model bench's figures at tt in R7 typed into `model/kersa_macro.sv`. The logic bench writes the checkerboard and its inverse to all 64 words and reads them back, then runs 4,000 operations of a fixed-seed random mix of reads, writes and standby cycles; it samples DOUT 5.0 ns after each access edge against a plain array, checks every window half a phase after the edge that opens its phase against the cycle table, and counts any change of RA, CA or D within a CLK4 period of WLEN or WEN.
 
-R11 ended in SIGNOFF PASS for both configurations. Its planted faults were all caught: the cell's pull-ups at minimum width (read_noise_margin), the NOR drivers' pull-up stack at the word-line driver's width (model_access_margin, with the model's access at 4.6451 ns at ss against 4.5, a catch margin of 0.145 ns), EQ's standby term left out of the sequencer (logic_bench, 2469 failures), and a via left out of the drawn slice (LVS). The one stretch row still missed gates nothing and stands in the pending list with its figure.
+R12 ended in SIGNOFF PASS for both configurations. Its planted faults were all caught: the cell's pull-ups at minimum width (read_noise_margin), the NOR drivers' pull-up stack at the word-line driver's width (model_access_margin, with the model's access at 4.6451 ns at ss against 4.5, a catch margin of 0.145 ns), EQ's standby term left out of the sequencer (logic_bench, 2469 failures), and a via left out of the drawn slice (LVS). The one stretch row still missed gates nothing and stands in the pending list with its figure.
 
 ## Currents
 
 | Figure | Value | Conditions | Run |
 |---|---|---|---|
-| Supply current, alternating reads and writes at 100 MHz | 344.31 uA | tt, 1.2 V, 27 C, bench clock excluded | power bench, R11, extracted slice, routed sequencer |
-| of it, the macro | 214.46 uA | same | power bench, R11 |
-| of it, the sequencer's cells and its output buffers | 110.52 uA | same, the routed netlist on sg13g2_stdcell at transistor level with the flow's wire loads | power bench, R11 |
-| of it, the clock tree | 19.34 uA | same, the tree of the gated command clock and the phase count's inverters | power bench, R11 |
-| VREF, average | 5.18 uA | same, from the 5 kOhm reference | power bench, R11 |
-| Standby, CE low and CLK4 stopped | 3.71 uA | ff, 1.32 V, 105 C | standby bench, R11, extracted slice, routed sequencer |
+| Supply current, alternating reads and writes at 100 MHz | 344.31 uA | tt, 1.2 V, 27 C, bench clock excluded | power bench, R12, extracted slice, routed sequencer |
+| of it, the macro | 214.46 uA | same | power bench, R12 |
+| of it, the sequencer's cells and its output buffers | 110.52 uA | same, the routed netlist on sg13g2_stdcell at transistor level with the flow's wire loads | power bench, R12 |
+| of it, the clock tree | 19.34 uA | same, the tree of the gated command clock and the phase count's inverters | power bench, R12 |
+| VREF, average | 5.18 uA | same, from the 5 kOhm reference | power bench, R12 |
+| Standby, CE low and CLK4 stopped | 3.71 uA | ff, 1.32 V, 105 C | standby bench, R12, extracted slice, routed sequencer |
 
 CLK4 itself is driven by one sg13g2_buf_4 on the bench clock's own supply, which the row excludes, as a user's clock driver would be. Within the macro, the control drivers took 178.0 uA, the four slices 23.7, the row decoder and word lines 8.9 and the array 7.8 in the power split bench (`make power-split`, tt, extracted slice, commit e13b6b8), before the hold latches added about 7 uA. The control drivers charge the EQ, SE, LE, RST, OLE, WEN and column-select lines with the gates and wires of four slices and sixteen equalizers every cycle; the bitline charge that a read takes comes back through VREF, not VDD.
 
