@@ -258,7 +258,7 @@ Rows 0 to 3, the whole run of 672.5 ns, against the runs at gear and reltol 3e-3
 | Setting | CPU at ss (s) | Crossing shift at ss (ps) | Latest crossing at ss (ns) | CPU at sf (s) | Crossing shift at sf (ps) | Latest crossing at sf (ns) |
 |---|---|---|---|---|---|---|
 | reference: gear, reltol 3e-3 | 824 | 0 | 3.911 | 892 | 0 | 3.601 |
-| gear, reltol 1e-2, R11's | 508 | 32.5 | 3.939 | - | 27.7 | - |
+| gear, reltol 1e-2, R11's setting | 508 | 32.5 | 3.939 | - | 27.7 | - |
 | trap, reltol 5e-3 | 541 | 37.2 | 3.937 | 544 | 26.1 | 3.618 |
 | trap, reltol 7e-3, taken | 462 | 41.7 | 3.920 | 467 | 43.4 | 3.606 |
 | trap, reltol 1e-2 | 438 | 70.0 | 3.957 | 440 | 74.9 | 3.653 |
@@ -270,10 +270,10 @@ Every run read every word right, and no sample moved by more than 0.15 mV. At tt
 | Corner | Setting | Timepoints | CPU (s) | Level (VDD) | Gap (ns) |
 |---|---|---|---|---|---|
 | ss | former: gear, reltol 1e-3 | 27,373 | 838 | 0.389952 | 0.353104 |
-| ss | gear, reltol 5e-3, R11's | 14,529 | 456 | 0.390853 | 0.333152 |
+| ss | gear, reltol 5e-3, R11's setting | 14,529 | 456 | 0.390853 | 0.333152 |
 | ss | trap, reltol 5e-3 | 10,967 | 332 | 0.393963 | 0.327928 |
 | ff | former: gear, reltol 1e-3 | 26,894 | 816 | 0.403804 | 0.173127 |
-| ff | gear, reltol 5e-3, R11's | 15,746 | 475 | 0.405021 | 0.161322 |
+| ff | gear, reltol 5e-3, R11's setting | 15,746 | 475 | 0.405021 | 0.161322 |
 | ff | trap, reltol 5e-3 | 11,849 | 348 | 0.412105 | 0.162078 |
 
 The trapezoidal rule takes a quarter off, but moves the equalized level by 0.0083 VDD at ff against the former setting, twice the tenth of 0.0039 VDD, so drift keeps gear at 5e-3.
@@ -283,11 +283,11 @@ The trapezoidal rule takes a quarter off, but moves the equalized level by 0.008
 | Corner | Setting | CPU (s) | Highest word line (VDD) | Disturbance (VDD) |
 |---|---|---|---|---|
 | tt | former: gear, reltol 1e-3, 100 ps | 331 | 0.0029899 | 0.031569 |
-| tt | gear, reltol 3e-3, R11's | 231 | 0.0029548 | 0.031174 |
+| tt | gear, reltol 3e-3, R11's setting | 231 | 0.0029548 | 0.031174 |
 | tt | gear, reltol 5e-3 | 184 | 0.0029179 | 0.031121 |
 | tt | trap, reltol 3e-3, taken | 160 | 0.0029921 | 0.031447 |
 | ff | former: gear, reltol 1e-3, 100 ps | 351 | 0.0030703 | 0.046606 |
-| ff | gear, reltol 3e-3, R11's | 243 | 0.0030023 | 0.045780 |
+| ff | gear, reltol 3e-3, R11's setting | 243 | 0.0030023 | 0.045780 |
 | ff | trap, reltol 3e-3, taken | 170 | 0.0030629 | 0.046046 |
 | ss | gear, reltol 3e-3, R11 under CI load | 262 | 0.0029187 | 0.041306 |
 | ss | trap, reltol 3e-3 | 152 | 0.0028969 | 0.041364 |
