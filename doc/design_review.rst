@@ -6,7 +6,8 @@ reading, the cases of the reviews of the first landing and of the plan for
 the drawn slice, and the cases of the review of the landed specification and
 of the plan at the pins, in this project's words. Each row says how the circuit
 answers the case and which bench, test or run of this repository covers it.
-The rows come from reading the review. The README's table of results names
+The rows come from reading the review, except the last, unnumbered one,
+which the reviews did not raise. The README's table of results names
 the runs; the benches that hold a slice simulate its extraction, and the rest
 of the macro is simulated from its schematic.
 
@@ -409,3 +410,10 @@ not answered here; they stand in the pending list. Case 23 is answered in part.
        edge with every interval kept and no current spent. The output path
        was not changed.
      - mc (access_time_margin) in CI run R7
+   * -
+     - VREF fed through 20 kOhm, or sized from the power bench's average
+       after reset.
+     - leads a user astray
+     - The pin tables bound VREF's source at 5 kOhm, and the VREF current
+       names its window.
+     - datasheet and README

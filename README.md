@@ -40,7 +40,7 @@ One output bit's slice (four equalizers, the column mux, the write driver, the s
 | DIN[3:0] | in | write data |
 | DOUT[3:0] | out | read data, held from the read until the next read; undefined after power-up or reset until the first complete read |
 | CYC | out | access marker, high for the phase that spans each access edge: the CLK4 rising edge at which CYC is high opens P0 |
-| VREF | in | half-VDD bench reference, through its own source impedance |
+| VREF | in | half-VDD reference, with a source impedance of at most 5 kOhm |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
 ## Cycle
@@ -121,7 +121,7 @@ The plan's read budget at ss, 1.08 V, over the 100 samples of each temperature o
 | Margin, mean over sigma | >= 12 | read of 0: 58.5 at -40 C, 32.1 at 105 C; read of 1: 57.5 and 33.3 | met |
 | Common-mode loss a read | <= 0.25 V | not taken as a figure; drift prints the level before every read | not measured |
 | Equalized level after 100 reads | 0.42 to 0.58 VDD | 0.390 (fs) to 0.405 (ff) VDD, the least over the equalizes after reads 1 to 100 (row: 0.35 to 0.65) | missed at the low end by up to 0.03 VDD |
-| VREF average current | <= 15 uA | 5.2 uA at tt in the power bench | met |
+| VREF average current | <= 15 uA | 5.2 uA at tt in the power bench, averaged over the eight accesses after reset, from an equalized start | met over that window, in which the reservoir lends part of the charge. Steady operation draws more, and no bench takes it |
 | DOUT valid after the CLK4 pin's edge, ss | by 4.25 ns | 3.92 to 4.08 ns over the 200 samples | met |
 | Write flip after the CLK4 pin's edge, ss | by 1.75 ns, sigma near 0.05 ns | 0.74 mean at -40 C, 0.84 mean at 105 C, 0.89 at worst; sigma 0.016 and 0.022 ns | met |
 | Read noise margin | mean >= 6 sigma at every corner | fs least: 106.1 mV mean, 14.3 mV sigma, 7.4 sigma (schematic, the cell alone) | met |

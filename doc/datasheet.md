@@ -1,6 +1,6 @@
 # KERSA 64 x 4 SRAM macro, datasheet
 
-KERSA is a 256-bit SRAM macro of 64 words by 4 bits on IHP SG13G2, with its own 6T array, for a low-power microcontroller. It runs at 100 MHz from a 400 MHz phase clock, from 1.08 to 1.32 V over -40 to 105 C, and uses sg13_lv devices only. Its bitlines rest at half VDD: during equalize a complementary pass gate shorts BL to BLB and a weak restore pair ties both to VREF, a half-VDD reference held by a 2.4 pF MIM reservoir over the array. A read moves the low bitline from mid-rail, and a clocked latch senses the split through switches that open before it fires.
+KERSA is a 256-bit SRAM macro of 64 words by 4 bits on IHP SG13G2, with its own 6T array, for a low-power microcontroller. It runs at 100 MHz from a 400 MHz phase clock, from 1.08 to 1.32 V over -40 to 105 C, and uses sg13_lv devices only. Its bitlines rest at half VDD: during equalize a complementary pass gate shorts BL to BLB and a weak restore pair ties both to VREF, a half-VDD reference held by a 2.4 pF MIM reservoir over the array. The figures hold for a VREF source impedance of at most 5 kOhm, and a weaker reference lets the equalized level fall below the specification's 0.35 VDD after back-to-back reads at ss. A read moves the low bitline from mid-rail, and a clocked latch senses the split through switches that open before it fires.
 
 Every figure below names the run that made it and says where it comes from: the timed model, the schematic, or the extracted layout of the drawn slice (one output bit's periphery, with the rest of the macro from its schematic). CI run R12 is `bash .ci/run` with an empty HOME on a clean clone of commit 0e11fc2, described under the results table; some figures come from the earlier run R7 and say so.
 
@@ -16,7 +16,7 @@ Every figure below names the run that made it and says where it comes from: the 
 | DIN[3:0] | in | write data |
 | DOUT[3:0] | out | read data, held from one read to the next |
 | CYC | out | access marker: high for the phase that spans each access edge, so the CLK4 rising edge at which CYC is high opens P0 |
-| VREF | in | half-VDD reference; the benches feed it through 5 kOhm |
+| VREF | in | half-VDD reference, with a source impedance of at most 5 kOhm |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
 Inside, the sequencer (kersa_seq) drives the array periphery with these windows, each through a kit buffer. Each window is decoded from a Gray phase count that moves on CLK4's falling edge, so it reaches the macro close to the rising edge that opens its phase:
@@ -155,10 +155,10 @@ R12 ended in SIGNOFF PASS for both configurations. Its planted faults were all c
 | of it, the macro | 214.46 uA | same | power bench, R12 |
 | of it, the sequencer's cells and its output buffers | 110.52 uA | same, the routed netlist on sg13g2_stdcell at transistor level with the flow's wire loads | power bench, R12 |
 | of it, the clock tree | 19.34 uA | same, the tree of the gated command clock and the phase count's inverters | power bench, R12 |
-| VREF, average | 5.18 uA | same, from the 5 kOhm reference | power bench, R12 |
+| VREF, average | 5.18 uA | same, averaged over the eight accesses after reset, from an equalized start, through 5 kOhm | power bench, R12 |
 | Standby, CE low and CLK4 stopped | 3.71 uA | ff, 1.32 V, 105 C | standby bench, R12, extracted slice, routed sequencer |
 
-CLK4 itself is driven by one sg13g2_buf_4 on the bench clock's own supply, which the row excludes, as a user's clock driver would be. Within the macro, the control drivers took 178.0 uA, the four slices 23.7, the row decoder and word lines 8.9 and the array 7.8 in the power split bench (`make power-split`, tt, extracted slice, commit e13b6b8), before the hold latches added about 7 uA. The control drivers charge the EQ, SE, LE, RST, OLE, WEN and column-select lines with the gates and wires of four slices and sixteen equalizers every cycle; the bitline charge that a read takes comes back through VREF, not VDD.
+CLK4 itself is driven by one sg13g2_buf_4 on the bench clock's own supply, which the row excludes, as a user's clock driver would be. Within the macro, the control drivers took 178.0 uA, the four slices 23.7, the row decoder and word lines 8.9 and the array 7.8 in the power split bench (`make power-split`, tt, extracted slice, commit e13b6b8), before the hold latches added about 7 uA. The control drivers charge the EQ, SE, LE, RST, OLE, WEN and column-select lines with the gates and wires of four slices and sixteen equalizers every cycle; the bitline charge that a read takes comes back through VREF, not VDD. The power bench starts with VREF, the reservoir and every bitline at half VDD, so the reservoir lends part of the charge of those eight accesses. In steady operation it lends none, and VREF's average current is higher than the table's figure.
 
 ## Crossings
 
