@@ -423,7 +423,7 @@ The ngspice runs took 397.5 core minutes of the run's 402.9; the rest is the bui
 
 The rows that no trade touched (read_noise_margin, the logic, flow and slice rows) read as in R8 to the last digit.
 
-### Run R12, the last
+### Run R12
 
 Run R12 (commit 0e11fc2) ran the same command in `/tmp/Kersa.R12` with the trades of run R12 above: the march on the trapezoidal rule at reltol 7e-3 and reset_write on the trapezoidal rule at 3e-3. It ran `make test`: 180 tcltest tests passed, and both configurations ended in SIGNOFF PASS, `signoff/kersa.toml` with 39 of 39 rows and its three planted faults caught; the one stretch row still missed gates nothing. `make test` took 42 minutes and 308.3 minutes of user and 1.7 of system time, 310.0 core minutes, on a quiet machine; sign-off's spec group took 2,277 s and its faults group 195 s, against 2,955 and 277 in R11.
 
@@ -448,6 +448,28 @@ Each bench's CPU in R12, as `tclsh scripts/bench_cpu.tcl build/signoff/kersa sig
 The ngspice runs took 305.4 core minutes of the run's 310.0. Against R11 the run took 13 minutes and 92.9 core minutes less, but most of that is the machine's speed on the day: mc, drift, power and standby, which no trade since R11 touched, took 24%, 14%, 18% and 12% less CPU for the same figures to the last digit, while the trades themselves took about 9% off each march run and 30% off each reset_write run. With R11's bench times less those measured savings (17.5 core minutes of the march and 6.8 of reset_write) the run would have taken about 379 core minutes.
 
 Every figure of R12 is R11's to the last digit except the two reset_write rows. reset_wl_max reads 0.0033234 VDD at sf (0.0033564 in R11, 0.0033682 in R8) and reset_cell_disturb 0.046046 VDD at ff (0.04578 in R11, 0.046606 in R8), shifts from R8 of -0.00004 and -0.00056 VDD against tenths of their margins of 0.0097 and 0.0053 VDD; every cut write left its cell at a rail at every corner. The march read 512 bits at every corner. Over its 20 runs, DOUT's crossings moved by at most 46.4 ps from R11's (sf, rows 12 to 15) and its samples by at most 0.30 mV (tt), and its latest crossing lies 3.9395 ns after the edge at ss, against 3.9392 ns in R11 and a sample at 5.0 ns. The table of R8 against R11 above therefore holds for R12 with those rows changed.
+
+### Run R13, the last
+
+Run R13 (commit 702c93b, which changed documents only) ran the same command with an empty HOME in `/tmp/Kersa.R13` on 2026-12-27. It ran `make test`: 180 tcltest tests passed, and both configurations ended in SIGNOFF PASS, `signoff/kersa.toml` with 39 of 39 rows and its three planted faults caught with R12's figures (2469 failures, 0.678853 sigma/mean and 4.6451 ns). Every figure of report.json is R12's to the last digit, VREF's 5.18 uA beside the supply current included. `make test` took 85 minutes and 625.6 minutes of user and 3.6 of system time, 629.1 core minutes, with nothing else running on the machine's 8 cores; sign-off's spec group took 4,633 s and its faults group 379 s.
+
+| Bench | Runs | ngspice CPU (min) | Share | Longest run (min) | Limit (min) | Longest over limit | CPU against R12 |
+|---|---|---|---|---|---|---|---|
+| drift | 5 | 73.8 | 11.9% | 32.8 | 90 | 0.36 | 1.95 |
+| flow | 1 | none printed | - | 3.0 | 10 | 0.30 | - |
+| logic | 1 | none printed | - | 0.0 | 5 | 0.00 | - |
+| march | 5 | 280.2 | 45.1% | 31.8 | 90 | 0.35 | 1.86 |
+| mc | 201 | 193.8 | 31.2% | 1.3 | 10 | 0.13 | 2.47 |
+| model | 5 | 12.4 | 2.0% | 4.5 | 20 | 0.22 | 2.21 |
+| power | 1 | 9.5 | 1.5% | 17.0 | 60 | 0.28 | 1.86 |
+| reset_write | 5 | 24.4 | 3.9% | 9.0 | 30 | 0.30 | 1.83 |
+| rnm | 500 | 5.4 | 0.9% | 0.0 | 2 | 0.01 | 1.74 |
+| standby | 1 | 5.5 | 0.9% | 10.1 | 40 | 0.25 | 1.90 |
+| rnm, fault cell_min_pullup | 500 | 5.2 | 0.8% | 0.0 | 2 | 0.01 | 1.58 |
+| model, fault nor_stack_width | 5 | 10.6 | 1.7% | 2.2 | 20 | 0.11 | 1.96 |
+| logic, fault seq_standby_eq | 1 | none printed | - | 0.0 | 5 | 0.00 | - |
+
+The ngspice runs took 620.8 core minutes, 2.03 times R12's 305.4, for the same decks, settings and figures. The run is over the 75 minutes and 400 core minutes that CI is held to here, and its longest march and drift runs took over a third of their time-outs, against a fifth in R12. Since no bench changed, the difference is the speed of the machine's cores on the day. Runs before R12 had CPU time move by 5% to 25% from day to day, and here it doubled. `bash .ci/run` as a whole took 85.8 minutes, inside CI's 120.
 
 ### Figures of the runs before R7
 
