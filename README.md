@@ -103,7 +103,7 @@ Figures from CI run R12, described under the table, one run each unless the row 
 
 R12 is `bash .ci/run` with an empty HOME on a clean clone of commit 0e11fc2 ("March on the trapezoidal rule at reltol 7e-3, ..."), in the folder `/tmp/Kersa.R12`, whose name has capitals, on 2026-12-26 on this machine. It ran `make test`: 180 tcltest tests passed; `signoff run signoff/slice.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, the slice's rows, and the planted layout fault latch_sn_via caught); and `signoff run signoff/kersa.toml` made every figure above, 39 of 39 rows, and ended in SIGNOFF PASS with its three planted faults caught: cell_min_pullup by read_noise_margin, nor_stack_width by model_access_margin (4.6451 ns at ss against 4.5, a catch margin of 0.145 ns) and seq_standby_eq by logic_bench (2469 failures). The one stretch row still missed gates nothing. `make test` took 42 minutes and 310.0 core minutes, inside the 75 minutes and 400 core minutes that CI is held to here, against 55 and 402.9 for R11 and 80 and 563 for R8, the last run before the benches' tolerances were traded. Most of the drop from R11 is the machine's speed on the day rather than the last trades: mc, which no trade since R11 touched, took 78.4 core minutes against 103.4. Every figure is R11's to the last digit except the two reset_write rows, and each figure's shift from R8 lies inside a tenth of its margin; the trades, the shifts and the CPU of each bench are in `doc/benchmark.md`.
 
-Run R13, the same command in `/tmp/Kersa.R13` on 2026-12-27 on commit 702c93b, which changed documents only, ended in SIGNOFF PASS for both configurations with every figure of R12 to the last digit and the same three faults caught. It took 85 minutes and 629.1 core minutes, over the 75 minutes and 400 core minutes that CI is held to here, because every bench took 1.6 to 2.5 times R12's CPU for the same decks on the day's machine.
+Run R13, the same command in `/tmp/Kersa.R13` on 2026-12-27 on commit 702c93b, which changed documents only, ended in SIGNOFF PASS for both configurations with every figure of R12 to the last digit and the same three faults caught. It took 85 minutes and 629.1 core minutes, over the 75 minutes and 400 core minutes that CI is held to here, because every bench took 1.6 to 2.5 times R12's CPU for the same decks on the day's machine. Its longest march and drift runs took 0.35 and 0.36 of their time-outs, over the third that the benches are kept to (`signoff/pending`).
 
 The drift bench prints the equalized level before the first read and after the 100th beside the row's figure: 0.472 and 0.393 VDD at tt, 0.485 and 0.391 at ss, 0.471 and 0.405 at ff, 0.491 and 0.394 at sf, and 0.459 and 0.395 at fs.
 

@@ -469,7 +469,9 @@ Run R13 (commit 702c93b, which changed documents only) ran the same command with
 | model, fault nor_stack_width | 5 | 10.6 | 1.7% | 2.2 | 20 | 0.11 | 1.96 |
 | logic, fault seq_standby_eq | 1 | none printed | - | 0.0 | 5 | 0.00 | - |
 
-The ngspice runs took 620.8 core minutes, 2.03 times R12's 305.4, for the same decks, settings and figures. The run is over the 75 minutes and 400 core minutes that CI is held to here, and its longest march and drift runs took over a third of their time-outs, against a fifth in R12. Since no bench changed, the difference is the speed of the machine's cores on the day. Runs before R12 had CPU time move by 5% to 25% from day to day, and here it doubled. `bash .ci/run` as a whole took 85.8 minutes, inside CI's 120.
+The ngspice runs took 620.8 core minutes, 2.03 times R12's 305.4, for the same decks, settings and figures. The run is over the 75 minutes and 400 core minutes that CI is held to here, and its longest march and drift runs took over a third of their time-outs, against a fifth in R12. Since no bench changed, the difference is the speed of the machine's cores on the day. Load does not explain it: after R13, one mc run (tt, 1.0 V, `signoff sim`) took 54 s of CPU alone, and eight copies of it side by side took 44 to 57 s each. Runs R10 to R12 had CPU time move by 5% to 25% from day to day, and here it doubled.
+
+The longest march and drift runs, at 0.35 and 0.36 of their 90-minute time-outs, are over the third that every bench is kept to, so that a machine half as fast under load still finishes. No bench was traded for it in this run. Sign-off runs eight at a time, and the five drift runs and three march corners (twelve ngspice runs) share the cores and end together, so both would need their CPU cut by over a tenth. The step and tolerance trades above leave no such cut. A march step limit beyond 200 ps saved 0 to 3% of the iterations, and the trapezoidal rule at 1e-2 would take only 5% more off a march run (438 against 462 s at ss). Drift on the trapezoidal rule at 5e-3 took a quarter off but moved its level by twice the tenth of its margin. The miss stands in the ci_time row of the pending list. `bash .ci/run` as a whole took 85.8 minutes, inside CI's 120.
 
 ### Figures of the runs before R7
 
